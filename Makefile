@@ -8,13 +8,15 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD      := build
-CELLS      := docc mocca bias ls comp trim_r1 trim_r2
+CELLS      := docc mocca bias ls comp lag trim_r1 trim_r2 trim_rc
 NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM      := $(BUILD)/cosim/cal_search.vvp
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS        := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists cosim generated test signoff calibrate check clean
+.PHONY: all netlists cosim gds generated test signoff calibrate crossings check clean
 
-all: netlists cosim
+all: netlists cosim gds
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -27,11 +29,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# ---------------------------------------------------------------- layouts
+# Each script draws its block in Magic and writes the GDS named by GDS_OUT.
+gds: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && GDS_OUT=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $<"; exit 1; }
+
 # ---------------------------------------------------------------- generated sources
 generated:
-	cd xschem && python3 gen/gen_docc.py gen/docc_design.py docc.sch
-	cd xschem && python3 gen/gen_mocca.py mocca.sch
-	cd xschem && python3 gen/gen_bias.py bias.sch
 	tclsh xschem/gen_trim.tcl
 	tclsh spice/gen_trim.tcl
 	tclsh tests/cases/gen_cases.tcl
@@ -47,8 +55,10 @@ $(COSIM): rtl/cal_search.sv rtl/cal_search_cosim.sv
 test:
 	tclsh tests/measure_test.tcl
 
+CONFIGS    := biquad docc mocca
+
 signoff: all
-	signoff run signoff/biquad.toml
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 # Own tests, generated sources against their generators, then the whole
 # sign-off; the tests' summary line is printed again last.
@@ -57,8 +67,21 @@ check: all
 	tclsh tests/measure_test.tcl | tee $(BUILD)/test.log
 	$(MAKE) generated
 	git diff --exit-code -- xschem spice tests/cases
-	signoff run signoff/biquad.toml
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 	@tail -n 1 $(BUILD)/test.log
+
+# Block benches at the crossings of the ranges, outside CI; the logs go
+# into the design review by hand.
+CROSS_BENCHES := ac trim comp stab startup headroom lsx
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	for bench in $(CROSS_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --samples 0 | tee $(BUILD)/crossings/$$bench.log || exit 1; \
+	done
+	for corner in ss_rclow_cold ff_rchigh_hot; do \
+	    signoff sim benches/crossings.toml top --corner $$corner --samples 0 | tee $(BUILD)/crossings/top.$$corner.log || exit 1; \
+	done
 
 # f0 before and after the start-up trim at typical
 calibrate: all

@@ -11,6 +11,8 @@ ac: untrimmed AC response of the biquad
 .include ../build/xschem/comp.spice
 .include ../build/xschem/trim_r1.spice
 .include ../build/xschem/trim_r2.spice
+.include ../build/xschem/trim_rc.spice
+.include ../build/xschem/lag.spice
 .include ../spice/trim.spice
 .include ../spice/comparator.spice
 .include ../spice/biquad_core.spice
@@ -68,7 +70,7 @@ vsel30 sel30 0 dc {30 == code ? vdd_logic : 0}
 vsel31 sel31 0 dc {31 == code ? vdd_logic : 0}
 
 * ---------------------------------------------------------------- IP
-xdut vdda vddd 0 vcm iref iin lp bp hp 0 decision
+xdut vdda vddd 0 vcm iref iin lp bp hp vddd 0 0 decision
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + biquad
 cdecision decision 0 5f
@@ -83,8 +85,9 @@ csamhp hp_s 0 2p
 
 .control
 set num_threads=1
+save v(bp) v(xdut.xcore.cpl) v(xdut.xcore.cnl)
 op
-let cpcn_offset_mv = (v(xdut.xcore.cp) - v(xdut.xcore.cn)) * 1e3
+let cpcn_offset_mv = (v(xdut.xcore.cpl) - v(xdut.xcore.cnl)) * 1e3
 echo "cpcn_offset_mv = $&cpcn_offset_mv"
 ac dec 300 200k 5meg
 wrdata ac.dat v(bp)

@@ -1,6 +1,6 @@
-comp: comparator offset from a slow input ramp
+comp: double-sampled comparator offset from a stepped input ramp
 * ==========================================================================
-* comp.sp  --  StrongARM trip point, one mismatch sample a run
+* comp.sp  --  offset through the sampling front end, one mismatch sample
 * ==========================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -9,38 +9,91 @@ comp: comparator offset from a slow input ramp
 .include ../spice/comparator.spice
 
 .param vdd=3.3 vdd_logic=1.8
-.param tclk=125n span=12m tramp=12u
+.param tclk=125n tcycle={10*tclk} tstart=1u ncycles=50
+.param span=20m pedestal=20m
+
+* The sampled inputs float and the decision turns on a fraction of a mV, so
+* the truncation error is held tight. At the default the decisions near the
+* trip point scatter by about 1.5 mV.
+.option trtol=1
 
 * ---------------------------------------------------------------- supplies
-vvdda vdda 0 dc {vdd}
-vvddd vddd 0 dc {vdd_logic}
+vvdda vdda_src 0 dc {vdd}
+rvdda vdda_src vdda 1
+cvdda vdda 0 100p
+vvddd vddd_src 0 dc {vdd_logic}
+rvddd vddd_src vddd 1
+cvddd vddd 0 100p
+vvcm  vcm_src 0 dc 1.65
+rvcm  vcm_src vcm 10
+
+* ---------------------------------------------------------------- sample and strobe
+* Each cycle of ten clocks runs as the last period of a trial: sample is high
+* for clocks 0 to 3 and the strobe is high for clock 8.
+vsample sample_src 0 pulse(0 {vdd_logic} {tstart} 1n 1n {4*tclk - 1n} {tcycle})
+rsample sample_src sample 50
+vstrobe strobe_src 0 pulse(0 {vdd_logic} {tstart + 8*tclk} 1n 1n {tclk - 1n} {tcycle})
+rstrobe strobe_src strobe 50
 
 * ---------------------------------------------------------------- inputs
-* Each input is a 20 kOhm load with 3.5 pF at vcm; the ramp moves the
-* difference by 0.25 mV a strobe.
-vinp inp_src 0 pwl(0 {1.65 - span/2} 1u {1.65 - span/2} {1u + tramp} {1.65 + span/2})
-vinn inn_src 0 pwl(0 {1.65 + span/2} 1u {1.65 + span/2} {1u + tramp} {1.65 - span/2})
-rinp inp_src cp 20k
-rinn inn_src cn 20k
+* cp - cn carries a fixed pedestal, which the double sampling must cancel,
+* and a step that is zero at the sampling instant and present at the strobe.
+* The step grows by span/ncycles a cycle from -span/2.
+vstep step 0 pwl(0 {-span/2} {tstart} {-span/2} {tstart + ncycles*tcycle} {span/2})
+vgate gate 0 pulse(0 1 {tstart + 5*tclk} 1n 1n {4*tclk} {tcycle})
+bcp cp_src 0 v = 1.65 + 0.5*pedestal + 0.5*v(step)*v(gate)
+bcn cn_src 0 v = 1.65 - 0.5*pedestal - 0.5*v(step)*v(gate)
+
+* o4 and o5 loads, 20 kOhm with 3.5 pF each
+rinp cp_src cp 20k
+rinn cn_src cn 20k
 ccp cp 0 3.5p
 ccn cn 0 3.5p
 
-* ---------------------------------------------------------------- strobe
-vstrobe strobe_src 0 pulse(0 {vdd_logic} 10n 1n 1n {tclk/2 - 1n} {tclk})
-rstrobe strobe_src strobe 50
-
 * ---------------------------------------------------------------- comparator
-xdut vdda vddd 0 strobe cp cn decision comparator
+xdut vdda vddd 0 vcm strobe sample cp cn decision comparator
 cdecision decision 0 5f
 
 .control
 set num_threads=1
-tran 1n 13.5u
-meas tran idd_avg avg i(vvdda) from=1u to=13u
+save v(cp) v(cn) v(decision) v(vdda) v(vddd) v(sample) v(strobe) v(xdut.clk) v(xdut.sample_a) i(vvdda) i(vvddd)
+tran 1n 65u
+
+* supply current over whole cycles
+meas tran idd_avg avg i(vvdda) from=2u to=64u
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
-let difference = v(inp_src) - v(inn_src)
-linearize difference v(decision)
-wrdata comp_ramp.dat difference v(decision)
+meas tran iddd_avg avg i(vvddd) from=2u to=64u
+let iddd_ua = -iddd_avg * 1e6
+echo "iddd_ua = $&iddd_ua"
+
+let half_analog = 0.5 * v(vdda)[0]
+let half_logic = 0.5 * v(vddd)[0]
+let cpcn = v(cp) - v(cn)
+
+* level shifter delays of the sampling instant and of the strobe
+meas tran t_sample_delay trig v(sample) val=$&half_logic fall=2 targ v(xdut.sample_a) val=$&half_analog fall=2
+meas tran t_strobe_delay trig v(strobe) val=$&half_logic rise=2 targ v(xdut.clk) val=$&half_analog rise=2
+let sample_delay_ns = t_sample_delay * 1e9
+let strobe_delay_ns = t_strobe_delay * 1e9
+echo "sample_delay_ns = $&sample_delay_ns"
+echo "strobe_delay_ns = $&strobe_delay_ns"
+
+* per cycle (ncycles of them): cp - cn at the strobe less cp - cn at the
+* sampling instant, and the decision as the logic reads it one clock after
+* the strobe
+echo "" > comp_ramp.dat
+let k = 1
+while k <= 50
+  meas tran t_open when v(xdut.sample_a)=$&half_analog fall=$&k
+  meas tran t_strobe when v(xdut.clk)=$&half_analog rise=$&k
+  meas tran d_open find cpcn at=$&t_open
+  meas tran d_strobe find cpcn at=$&t_strobe
+  let t_read = t_strobe + 110n
+  meas tran out find v(decision) at=$&t_read
+  let difference = d_strobe - d_open
+  echo "$&t_strobe $&difference $&t_strobe $&out" >> comp_ramp.dat
+  let k = k + 1
+end
 .endc
 .end

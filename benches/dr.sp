@@ -12,6 +12,8 @@ dr: band-pass noise and THD against amplitude at the code nearest 1 MHz
 .include ../build/xschem/comp.spice
 .include ../build/xschem/trim_r1.spice
 .include ../build/xschem/trim_r2.spice
+.include ../build/xschem/trim_rc.spice
+.include ../build/xschem/lag.spice
 .include ../spice/trim.spice
 .include ../spice/comparator.spice
 .include ../spice/biquad_core.spice
@@ -68,7 +70,7 @@ vsel30 sel30 0 dc 0
 vsel31 sel31 0 dc 0
 
 * ---------------------------------------------------------------- IP
-xdut vdda vddd 0 vcm iref iin lp bp hp 0 decision
+xdut vdda vddd 0 vcm iref iin lp bp hp vddd 0 0 decision
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + biquad
 cdecision decision 0 5f
@@ -83,6 +85,7 @@ csamhp hp_s 0 2p
 
 .control
 set num_threads=1
+save v(bp) v(xdut.xcore.cpl) v(xdut.xcore.cnl) v(vddd)
 op
 let logic_high = v(vddd)
 set high = "$&logic_high"
@@ -97,9 +100,8 @@ let code = 0
 while code < 32
   set index = "$&code"
   alter vsel$index dc = $high
-  op
   ac lin 1 1meg 1meg
-  let pair = v(xdut.xcore.cp) - v(xdut.xcore.cn)
+  let pair = v(xdut.xcore.cpl) - v(xdut.xcore.cnl)
   let phase_now = abs(ph(pair))
   set phase_text = "$&phase_now"
   setplot const
@@ -116,10 +118,17 @@ set index = "$&best"
 alter vsel$index dc = $high
 
 * noise of the band-pass output
-op
 noise v(bp) itone dec 20 5k 4meg
 setplot previous
 wrdata dr_noise.dat onoise_spectrum
+setplot const
+
+* contributions over the band, one entry a device; a fully-on g5v0d10v5
+* switch gets negative thermal noise from the kit, kept signed here
+set sqrnoise
+noise v(bp) itone dec 20 10k 2meg 1
+print all > dr_contrib.dat
+unset sqrnoise
 setplot const
 
 * THD against amplitude

@@ -11,6 +11,8 @@ headroom: operating point of the devices above the vcm-level nodes
 .include ../build/xschem/comp.spice
 .include ../build/xschem/trim_r1.spice
 .include ../build/xschem/trim_r2.spice
+.include ../build/xschem/trim_rc.spice
+.include ../build/xschem/lag.spice
 .include ../spice/trim.spice
 .include ../spice/comparator.spice
 .include ../spice/biquad_core.spice
@@ -68,7 +70,7 @@ vsel30 sel30 0 dc {{ 30 == code ? vdd_logic : 0 }}
 vsel31 sel31 0 dc {{ 31 == code ? vdd_logic : 0 }}
 
 * ---------------------------------------------------------------- IP
-xdut vdda vddd 0 vcm iref iin lp bp hp 0 decision
+xdut vdda vddd 0 vcm iref iin lp bp hp vddd 0 0 decision
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + biquad
 cdecision decision 0 5f
@@ -84,33 +86,38 @@ csamhp hp_s 0 2p
 .control
 set num_threads=1
 op
-let xdocc1_m24 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xm24.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xm24.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc1_m24_mv = $&xdocc1_m24"
-let xdocc1_m16 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xm16.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xm16.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc1_m16_mv = $&xdocc1_m16"
-let xdocc1_m19 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xm19.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xm19.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc1_m19_mv = $&xdocc1_m19"
-let xdocc1_m15 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xm15.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xm15.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc1_m15_mv = $&xdocc1_m15"
-let xdocc1_m26 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xm26.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xm26.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc1_m26_mv = $&xdocc1_m26"
-let xdocc1_m27 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xm27.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xm27.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc1_m27_mv = $&xdocc1_m27"
-let xdocc2_m24 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xm24.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xm24.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc2_m24_mv = $&xdocc2_m24"
-let xdocc2_m16 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xm16.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xm16.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc2_m16_mv = $&xdocc2_m16"
-let xdocc2_m19 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xm19.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xm19.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc2_m19_mv = $&xdocc2_m19"
-let xdocc2_m15 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xm15.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xm15.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc2_m15_mv = $&xdocc2_m15"
-let xdocc2_m26 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xm26.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xm26.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc2_m26_mv = $&xdocc2_m26"
-let xdocc2_m27 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xm27.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xm27.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
-echo "margin_xdocc2_m27_mv = $&xdocc2_m27"
-let xmocca_mn = 1e3 * (abs(@m.xdut.xcore.xmocca.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
-echo "margin_xmocca_mn_mv = $&xmocca_mn"
-let headroom_mv = min(min(min(min(min(min(min(min(min(min(min(min(xdocc1_m24, xdocc1_m16), xdocc1_m19), xdocc1_m15), xdocc1_m26), xdocc1_m27), xdocc2_m24), xdocc2_m16), xdocc2_m19), xdocc2_m15), xdocc2_m26), xdocc2_m27), xmocca_mn)
+
+* The drawn DOCCII's devices are renumbered in its extracted netlist, so only
+* the MO-CCCA's devices above the vcm-level input are probed here.
+let m_mn = 1e3 * (abs(@m.xdut.xcore.xmocca.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_mn_mv = $&m_mn"
+let m_pf = 1e3 * (abs(@m.xdut.xcore.xmocca.xpf.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xpf.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_pf_mv = $&m_pf"
+let m_nf = 1e3 * (abs(@m.xdut.xcore.xmocca.xnf.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xnf.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_nf_mv = $&m_nf"
+let m_mp = 1e3 * (abs(@m.xdut.xcore.xmocca.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_mp_mv = $&m_mp"
+let m_pc = 1e3 * (abs(@m.xdut.xcore.xmocca.xpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_pc_mv = $&m_pc"
+let m_pq = 1e3 * (abs(@m.xdut.xcore.xmocca.xpq.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xpq.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_pq_mv = $&m_pq"
+let m_pqc = 1e3 * (abs(@m.xdut.xcore.xmocca.xpqc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xpqc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_pqc_mv = $&m_pqc"
+let m_ns = 1e3 * (abs(@m.xdut.xcore.xmocca.xns.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xns.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_ns_mv = $&m_ns"
+let m_po1 = 1e3 * (abs(@m.xdut.xcore.xmocca.xpo1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xpo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_po1_mv = $&m_po1"
+let m_poc1 = 1e3 * (abs(@m.xdut.xcore.xmocca.xpoc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xpoc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_poc1_mv = $&m_poc1"
+let m_po5 = 1e3 * (abs(@m.xdut.xcore.xmocca.xpo5.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xpo5.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_po5_mv = $&m_po5"
+let m_poc5 = 1e3 * (abs(@m.xdut.xcore.xmocca.xpoc5.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xpoc5.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_poc5_mv = $&m_poc5"
+let m_noc1 = 1e3 * (abs(@m.xdut.xcore.xmocca.xnoc1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xnoc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_noc1_mv = $&m_noc1"
+let m_no1 = 1e3 * (abs(@m.xdut.xcore.xmocca.xno1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xno1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xmocca_no1_mv = $&m_no1"
+let headroom_mv = min(min(min(min(min(min(min(min(min(min(min(min(min(m_mn, m_pf), m_nf), m_mp), m_pc), m_pq), m_pqc), m_ns), m_po1), m_poc1), m_po5), m_poc5), m_noc1), m_no1)
 echo "headroom_mv = $&headroom_mv"
 .endc
 .end

@@ -12,6 +12,8 @@ stab: loop gain of the biquad broken at the current amplifier input
 .include ../build/xschem/comp.spice
 .include ../build/xschem/trim_r1.spice
 .include ../build/xschem/trim_r2.spice
+.include ../build/xschem/trim_rc.spice
+.include ../build/xschem/lag.spice
 .include ../spice/trim.spice
 .include ../spice/comparator.spice
 .include ../spice/biquad_core.spice
@@ -69,7 +71,7 @@ vsel31 sel31 0 dc 0
 * ---------------------------------------------------------------- IP with the loop opened
 * The conveyors' Z- outputs (fb) feed the amplifier input (iin) through the
 * probe: vprobe in series and iprobe into fb.
-xdut vdda vddd 0 vcm iref iin fb lp bp hp 0 decision
+xdut vdda vddd 0 vcm iref iin fb lp bp hp vddd 0 0 decision
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + biquad_core
 vprobe iin fb dc 0 ac 0
@@ -86,12 +88,12 @@ csamhp hp_s 0 2p
 
 .control
 set num_threads=1
+save v(fb) i(vprobe) v(vddd)
 op
 let logic_high = v(vddd)
 set high = "$&logic_high"
 foreach index 0 14 31
   alter vsel$index dc = $high
-  op
 
   * voltage injection
   alter vprobe ac = 1

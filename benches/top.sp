@@ -11,6 +11,8 @@ top: whole biquad calibrating itself, then a tone at the final code
 .include ../build/xschem/comp.spice
 .include ../build/xschem/trim_r1.spice
 .include ../build/xschem/trim_r2.spice
+.include ../build/xschem/trim_rc.spice
+.include ../build/xschem/lag.spice
 .include ../spice/trim.spice
 .include ../spice/comparator.spice
 .include ../spice/biquad_core.spice
@@ -52,12 +54,13 @@ rrst rst_src rst_n 50
 .model from_logic dac_bridge out_low=0 out_high={vdd_logic} t_rise=150p t_fall=150p
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_search.vvp"]
 ain [clk rst_n tone_sync decision] [dclk drst dsync ddec] to_logic
-alogic [dclk drst dsync ddec] [dstrobe ddone dc4 dc3 dc2 dc1 dc0 dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] search
-aout [dstrobe ddone dc4 dc3 dc2 dc1 dc0] [astrobe done c4 c3 c2 c1 c0] from_logic
+alogic [dclk drst dsync ddec] [dsample dstrobe ddone dc4 dc3 dc2 dc1 dc0 dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] search
+aout [dsample dstrobe ddone dc4 dc3 dc2 dc1 dc0] [asample astrobe done c4 c3 c2 c1 c0] from_logic
 asel [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] [asel31 asel30 asel29 asel28 asel27 asel26 asel25 asel24 asel23 asel22 asel21 asel20 asel19 asel18 asel17 asel16 asel15 asel14 asel13 asel12 asel11 asel10 asel9 asel8 asel7 asel6 asel5 asel4 asel3 asel2 asel1 asel0] from_logic
 
 * drivers of the logic cells
 rdrvs astrobe strobe 500
+rdrva asample sample 500
 rdrv0 asel0 sel0 500
 rdrv1 asel1 sel1 500
 rdrv2 asel2 sel2 500
@@ -98,7 +101,7 @@ cc1 c1 0 5f
 cc0 c0 0 5f
 
 * ---------------------------------------------------------------- IP
-xdut vdda vddd 0 vcm iref iin lp bp hp strobe decision
+xdut vdda vddd 0 vcm iref iin lp bp hp rst_n strobe sample decision
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + biquad
 
@@ -113,6 +116,7 @@ csamhp hp_s 0 {2p*adc_load + 1a}
 .control
 set num_threads=1
 save v(bp) v(xdut.xcore.cp) v(xdut.xcore.cn) v(done) v(rst_n) v(vddd) i(vvdda) v(c4) v(c3) v(c2) v(c1) v(c0)
++ v(vcm) v(xdut.xcore.ibd1) v(xdut.xcore.ibd2) v(xdut.xcore.ia) v(xdut.xcore.ib)
 tran 2n 43u 0 5n
 meas tran vl find v(vddd) at=1u
 let half = vl / 2
@@ -140,12 +144,19 @@ echo "idd_ua = $&idd_ua"
 echo "$&t_thd $&t_end" > top_window.dat
 wrdata top_tone.dat v(bp)
 
-* DC of cp - cn over the same whole periods, to match this run's mismatch
-* draw with the AC run's
+* DC of cp - cn over the same whole periods, beside this sample's f0
 meas tran cpcn_avg avg v(xdut.xcore.cp) from=$&t_thd to=$&t_end
 meas tran cncp_avg avg v(xdut.xcore.cn) from=$&t_thd to=$&t_end
 let cpcn_tone_mv = (cpcn_avg - cncp_avg) * 1e3
 echo "cpcn_tone_mv = $&cpcn_tone_mv"
+
+* mismatch signature: the four bias lines, which carry no tone, against vcm
+foreach line ibd1 ibd2 ia ib
+  meas tran line_avg avg v(xdut.xcore.$line) from=$&t_thd to=$&t_end
+  meas tran vcm_avg avg v(vcm) from=$&t_thd to=$&t_end
+  let signature_mv = (line_avg - vcm_avg) * 1e3
+  echo "signature_$line = $&signature_mv"
+end
 
 .endc
 .end

@@ -11,6 +11,8 @@ top_ac: AC of the biquad at the untrimmed and at the calibrated code
 .include ../build/xschem/comp.spice
 .include ../build/xschem/trim_r1.spice
 .include ../build/xschem/trim_r2.spice
+.include ../build/xschem/trim_rc.spice
+.include ../build/xschem/lag.spice
 .include ../spice/trim.spice
 .include ../spice/comparator.spice
 .include ../spice/biquad_core.spice
@@ -67,8 +69,14 @@ vsel29 sel29 0 dc {29 == code ? vdd_logic : 0}
 vsel30 sel30 0 dc {30 == code ? vdd_logic : 0}
 vsel31 sel31 0 dc {31 == code ? vdd_logic : 0}
 
+* ---------------------------------------------------------------- logic levels
+* reset released, no strobe, sampling capacitors floating as after the search
+vrst rst_n 0 dc {vdd_logic}
+vstrobe strobe 0 dc 0
+vsample sample 0 dc 0
+
 * ---------------------------------------------------------------- IP
-xdut vdda vddd 0 vcm iref iin lp bp hp 0 decision
+xdut vdda vddd 0 vcm iref iin lp bp hp rst_n strobe sample decision
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + biquad
 cdecision decision 0 5f
@@ -104,6 +112,10 @@ alter vsel$final dc = $high
 op
 let cpcn_cal_mv = (v(xdut.xcore.cp) - v(xdut.xcore.cn)) * 1e3
 echo "cpcn_cal_mv = $&cpcn_cal_mv"
+foreach line ibd1 ibd2 ia ib
+  let signature_mv = (v(xdut.xcore.$line) - v(vcm)) * 1e3
+  echo "signature_$line = $&signature_mv"
+end
 wrdata top_sel.dat v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(sel26) v(sel27) v(sel28) v(sel29) v(sel30) v(sel31)
 echo "$final" > top_code.dat
 ac dec 300 200k 5meg

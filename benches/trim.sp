@@ -11,6 +11,8 @@ trim: AC response of the biquad at every trim code
 .include ../build/xschem/comp.spice
 .include ../build/xschem/trim_r1.spice
 .include ../build/xschem/trim_r2.spice
+.include ../build/xschem/trim_rc.spice
+.include ../build/xschem/lag.spice
 .include ../spice/trim.spice
 .include ../spice/comparator.spice
 .include ../spice/biquad_core.spice
@@ -67,7 +69,7 @@ vsel30 sel30 0 dc 0
 vsel31 sel31 0 dc 0
 
 * ---------------------------------------------------------------- IP
-xdut vdda vddd 0 vcm iref iin lp bp hp 0 decision
+xdut vdda vddd 0 vcm iref iin lp bp hp vddd 0 0 decision
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + biquad
 cdecision decision 0 5f
@@ -82,6 +84,7 @@ csamhp hp_s 0 2p
 
 .control
 set num_threads=1
+save v(bp) v(vddd) v(xdut.xcore.n1) v(xdut.xcore.x1) v(xdut.xcore.xtrim.xr1.t14) v(vcm)
 op
 let logic_high = v(vddd)
 set high = "$&logic_high"
@@ -92,11 +95,18 @@ let code = 0
 while code < 32
   set index = "$&code"
   alter vsel$index dc = $high
-  op
-  ac dec 300 200k 5meg
+  ac dec 300 300k 4meg
   wrdata trim_ac_{$index}.dat v(bp)
   alter vsel$index dc = 0
   let code = code + 1
 end
+
+* share of R1 that is not poly at code 14: R_X1 and the tap gate
+alter vsel14 dc = $high
+ac lin 1 1meg 1meg
+let across_x = mag(v(xdut.xcore.n1) - v(xdut.xcore.x1))
+let across_gate = mag(v(xdut.xcore.xtrim.xr1.t14) - v(vcm))
+let fixed_share_pct = 100 * (across_x + across_gate) / mag(v(xdut.xcore.n1) - v(vcm))
+echo "fixed_share_pct = $&fixed_share_pct"
 .endc
 .end

@@ -11,6 +11,7 @@ module cal_search #(
     input  logic        rst_n,
     input  logic        tone_sync,
     input  logic        decision,
+    output logic        sample,
     output logic        strobe,
     output logic [31:0] select,
     output logic [4:0]  code,
@@ -28,6 +29,9 @@ module cal_search #(
     // The MCU raises tone_sync on the edge at the rising zero crossing, so
     // the edge that samples it lies one clock after the crossing.
     wire crossing = locked && !tone_sync && phase == 3'd7;
+
+    // Last clock before the falling zero crossing, four after the rising one.
+    wire falling = phase == 3'd3;
 
     // tone phase
     always_ff @(posedge clk or negedge rst_n) begin
@@ -49,10 +53,14 @@ module cal_search #(
             periods   <= 4'd0;
             bit_index <= 3'd4;
             code      <= UNTRIMMED;
+            sample    <= 1'b0;
             strobe    <= 1'b0;
             done      <= 1'b0;
         end else begin
             strobe <= 1'b0;
+            if (falling)
+                sample <= 1'b0;
+
             case (state)
                 SETTLE: if (crossing) begin
                     if (periods == 4'(WAIT_PERIODS - 1)) begin
@@ -64,12 +72,16 @@ module cal_search #(
                     end
                 end
 
+                // The sampling capacitors reset over the first half of the
+                // last period, and the strobe closes it.
                 TRIAL: if (crossing) begin
                     if (periods == 4'(TRIAL_PERIODS - 1)) begin
                         periods <= 4'd0;
                         strobe  <= 1'b1;
                         state   <= DECIDE;
                     end else begin
+                        if (periods == 4'(TRIAL_PERIODS - 2))
+                            sample <= 1'b1;
                         periods <= periods + 4'd1;
                     end
                 end

@@ -8,10 +8,11 @@
 // 32 bits is set, so the outputs are split into two ports.
 module cal_search_cosim (
     input  logic [3:0]  in,
-    output logic [6:0]  status,
+    output logic [7:0]  status,
     output logic [31:0] taps
 );
 
+    logic        sample;
     logic        strobe;
     logic        done;
     logic [4:0]  code;
@@ -22,6 +23,7 @@ module cal_search_cosim (
         .rst_n     (in[2]),
         .tone_sync (in[1]),
         .decision  (in[0]),
+        .sample    (sample),
         .strobe    (strobe),
         .select    (select),
         .code      (code),
@@ -30,7 +32,7 @@ module cal_search_cosim (
 
     // Clock-to-output delay of a sky130_fd_sc_hd flop and buffer at 1.8 V,
     // because d_cosim adds none.
-    assign #0.45 status = {strobe, done, code};
+    assign #0.45 status = {sample, strobe, done, code};
     assign #0.45 taps   = select;
 
 endmodule

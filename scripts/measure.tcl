@@ -319,6 +319,60 @@ proc measure::integrated_noise {rows from to} {
     return [expr {sqrt($total)}]
 }
 
+# Devices ranked by their share of the output noise power, from ngspice's
+# integrated noise summary (print all, with sqrnoise set). An entry is a
+# device when no shorter entry is its prefix; its own sources (_id,
+# _1overf, ...) are not ranked. Returns {name power share_pct} rows, largest
+# magnitude first, with the sign the kit gave.
+proc measure::noise_contributors {path} {
+    if {![file readable $path]} {
+        error "no noise summary $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set entries [dict create]
+    set total ""
+    foreach line [split $text "\n"] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "noise summary line '$line' is not a number"
+        }
+        if {$name eq "onoise_total"} {
+            set total $value
+        } elseif {[regexp {^onoise_total_(.+)$} $name -> device]} {
+            dict set entries $device $value
+        }
+    }
+    if {$total eq "" || $total <= 0.0} {
+        error "noise summary has no positive onoise_total"
+    }
+    set rows {}
+    dict for {device value} $entries {
+        set parent 0
+        set cut [string last _ $device]
+        while {$cut > 0} {
+            if {[dict exists $entries [string range $device 0 [expr {$cut - 1}]]]} {
+                set parent 1
+                break
+            }
+            set cut [string last _ $device [expr {$cut - 1}]]
+        }
+        if {!$parent} {
+            lappend rows [list $device $value [expr {100.0 * $value / $total}]]
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "noise summary names no device"
+    }
+    return [lsort -decreasing -command {apply {{a b} {
+        set x [expr {abs([lindex $a 1])}]
+        set y [expr {abs([lindex $b 1])}]
+        expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}
+    }}} $rows]
+}
+
 # Amplitude where THD first rises through a level, from (amplitude, thd)
 # pairs in rising amplitude, interpolated in log amplitude.
 proc measure::amplitude_at_thd {pairs level} {
@@ -403,6 +457,23 @@ proc measure::main {body} {
         puts stderr "measurement failed: $message"
         exit 1
     }
+}
+
+# Largest difference over name, first, second and tolerance quadruples, all
+# in mV; one pair apart by more than its tolerance means two mismatch draws.
+proc measure::signature_difference {quadruples} {
+    if {[llength $quadruples] < 16 || [llength $quadruples] % 4} {
+        error "a signature needs at least four nodes"
+    }
+    set largest 0.0
+    foreach {name first second tolerance} $quadruples {
+        set difference [expr {abs($first - $second)}]
+        if {$difference > $tolerance} {
+            error "$name differs by [format %.3f $difference] mV between the runs: not one mismatch draw"
+        }
+        set largest [expr {max($largest, $difference)}]
+    }
+    return $largest
 }
 
 # Smallest of several figures, for a worst case over codes or corners.

@@ -38,4 +38,12 @@ measure::main {
     measure::figure noise_uv [expr {1e6 * $noise}]
     measure::figure full_scale_mv [expr {1e3 * $full_scale}]
     measure::figure dr_db [expr {20.0 * log10($full_scale / sqrt(2.0) / $noise)}]
+
+    # ten largest contributors, 10 kHz to 2 MHz
+    set rank 0
+    foreach row [lrange [measure::noise_contributors [file join $folder dr_contrib.dat]] 0 9] {
+        lassign $row device power share
+        puts [format "noise contributor %2d  %-50s %6.1f %%  %6.1f uV rms" [incr rank] $device $share \
+            [expr {($power < 0 ? -1e6 : 1e6) * sqrt(abs($power))}]]
+    }
 }

@@ -12,10 +12,33 @@ measure::main {
     if {![string is double -strict $t90]} {
         error "startup_t90.dat holds '$t90'"
     }
-    set rows {}
-    foreach row [measure::read_table [file join $folder startup.dat] 8] {
-        lassign $row t d1 t1 d2 t2 a t3 b
-        lappend rows [list $t $d1 $d2 $a $b]
+    set channel [open [file join $folder startup_release.dat]]
+    set release [string trim [read $channel]]
+    close $channel
+    if {![string is double -strict $release] || $release <= $t90} {
+        error "startup_release.dat holds '$release'"
     }
-    measure::figure settle_us [expr {1e6 * [measure::settle_time $rows $t90 0.02]}]
+
+    # Settling is judged on the ramp with reset held; the shift that the
+    # release causes is printed on its own.
+    set held {}
+    set released {}
+    foreach row [measure::read_table [file join $folder startup.dat] 12] {
+        set currents [list [lindex $row 0] {*}[lmap index {1 3 5 7 9 11} {lindex $row $index}]]
+        if {[lindex $row 0] < $release} {
+            lappend held $currents
+        } else {
+            lappend released $currents
+        }
+    }
+    measure::figure settle_us [expr {1e6 * [measure::settle_time $held $t90 0.02]}]
+
+    set before [lrange [lindex $held end] 1 end]
+    set shift 0.0
+    foreach row $released {
+        foreach value [lrange $row 1 end] reference $before {
+            set shift [expr {max($shift, 100.0 * abs($value / $reference - 1.0))}]
+        }
+    }
+    measure::figure release_shift_pct $shift
 }

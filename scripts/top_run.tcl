@@ -4,8 +4,9 @@
 
 # d_cosim cannot restart after a transient, so the AC of the calibrated
 # filter runs in a second ngspice process. Both decks read the same header,
-# seed and netlist, so they draw the same mismatch; the DC of cp - cn is
-# compared between them to prove it.
+# seed and netlist, so they draw the same mismatch. A signature of DC nodes
+# from the bias, both conveyors and the amplifier is compared between them to
+# prove it.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -69,6 +70,16 @@ proc simulate {folder name} {
     return $text
 }
 
+# Bias lines, against vcm, that both decks print as signature_LINE in mV.
+# They carry no tone, so their average over the tone equals their operating
+# point to a few uV, while two mismatch draws move them by about 1 mV. The
+# tone average of cp - cn moves with its own offset (1 mV at 125 mV), so it
+# is held to a looser, relative tolerance.
+set signature_lines     {ibd1 ibd2 ia ib}
+set line_tolerance      0.1
+set cpcn_tolerance      1.0
+set cpcn_relative       0.02
+
 proc echoed {text name} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
         error "no figure $name"
@@ -95,10 +106,15 @@ measure::main {
     foreach name {cpcn_offset_mv cpcn_cal_mv} {
         measure::figure $name [echoed $ac $name]
     }
-    set offset_difference [expr {abs([echoed $ac cpcn_cal_mv] - [echoed $tran cpcn_tone_mv])}]
-    if {$offset_difference > 1.0} {
-        error "cp - cn differs by $offset_difference mV between the runs: not one mismatch draw"
+
+    # same mismatch draw in both runs
+    set tone [echoed $tran cpcn_tone_mv]
+    set quadruples [list cp-cn $tone [echoed $ac cpcn_cal_mv] \
+        [expr {$::cpcn_tolerance + $::cpcn_relative * abs($tone)}]]
+    foreach line $::signature_lines {
+        lappend quadruples $line [echoed $tran signature_$line] [echoed $ac signature_$line] $::line_tolerance
     }
+    measure::figure signature_mv [measure::signature_difference $quadruples]
 
     set channel [open top_window.dat]
     lassign [regexp -all -inline {\S+} [read $channel]] from to

@@ -2,9 +2,9 @@
 * biquad.spice  --  the biquad IP with its feedback loop closed
 * ==========================================================================
 
-.subckt biquad vdda vddd vss vcm iref iin lp bp hp strobe decision
+.subckt biquad vdda vddd vss vcm iref iin lp bp hp rst_n strobe sample decision
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-xcore vdda vddd vss vcm iref iin iin lp bp hp strobe decision
+xcore vdda vddd vss vcm iref iin iin lp bp hp rst_n strobe sample decision
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + biquad_core
 .ends biquad

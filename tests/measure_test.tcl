@@ -100,6 +100,26 @@ check select_nine {[measure::selected_code [file join $cases select_9.dat] 0.8] 
 fails select_two {measure::selected_code [file join $cases select_two.dat] 0.8} "*2 select lines high"
 fails select_none {measure::selected_code [file join $cases select_none.dat] 0.8} "*0 select lines high"
 
+# ---------------------------------------------------------------- noise contributors
+foreach name {noise_contrib.dat noise_contrib_reversed.dat} {
+    set ranked [measure::noise_contributors [file join $cases $name]]
+    check ${name}_count {[llength $ranked] == 3}
+    check ${name}_first {[lindex $ranked 0 0] eq "m.xdut.xm5" && [near [lindex $ranked 0 2] 60.0 1e-6]}
+    check ${name}_second {[lindex $ranked 1 0] eq "r.xdut.xr1" && [near [lindex $ranked 1 2] 30.0 1e-6]}
+    check ${name}_negative {[lindex $ranked 2 0] eq "m.xdut.xm12" && [near [lindex $ranked 2 2] -10.0 1e-6]}
+}
+fails noise_garbled {measure::noise_contributors [file join $cases noise_contrib_garbled.dat]} "*not a number*"
+fails noise_no_total {measure::noise_contributors [file join $cases noise_contrib_no_total.dat]} "*onoise_total*"
+fails noise_missing {measure::noise_contributors [file join $cases nothing.dat]} "no noise summary*"
+
+# ---------------------------------------------------------------- run signatures
+set same {cp-cn 126.401 125.386 3.528 ibd1 478.791 478.791 0.1 ibd2 479.385 479.385 0.1 ia 538.843 538.843 0.1 ib 483.007 483.008 0.1}
+check signature_same_draw {[near [measure::signature_difference $same] 1.015 1e-6]}
+fails signature_other_draw {measure::signature_difference {cp-cn 0.22 126.4 3.5 ibd1 478.791 480.009 0.1 ibd2 479.385 479.385 0.1 ia 538.843 538.843 0.1}} "*differs by*"
+fails signature_short {measure::signature_difference {cp-cn 1 1 1 ibd1 2 2 0.1}} "*at least four nodes"
+fails signature_first_larger {measure::signature_difference {cp-cn 5 2 1 ibd1 1 1 0.1 ibd2 1 1 0.1 ia 1 1 0.1}} "cp-cn differs by 3.000 mV*"
+fails signature_second_larger {measure::signature_difference {cp-cn 2 5 1 ibd1 1 1 0.1 ibd2 1 1 0.1 ia 1 1 0.1}} "cp-cn differs by 3.000 mV*"
+
 # ---------------------------------------------------------------- bad input
 fails missing_table {measure::read_table [file join $cases nothing.dat] 3} "no table*"
 fails garbled_table {measure::read_table [file join $cases garbled.dat] 3} "*not a number*"

@@ -1,94 +1,100 @@
-* docc.sp -- DOCCII testbench: R_X, gains, offsets, bandwidth, X phase, THD
-* ---------------------------------------------------------------------------
+docc: conveyor cell testbench with its lock-phase replica
+* ==========================================================================
+* docc.sp  --  R_X, gains, headroom, noise, current and the lag replica
+* ==========================================================================
 
-* supply defaults for runs by hand
-.param vdd=3.3 vdd_logic=1.8
+* supply default for runs by hand
+.param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/docc.spice
+.include ../../build/xschem/lag.spice
 
-* ---------------------------------------------------------------------------
-* Supply and bias (ideal 10 uA sink stands for the bias cell)
-* ---------------------------------------------------------------------------
-Vdda     vdda  0     {vdd}
-Ibias    ibias 0     10u
+* ---------------------------------------------------------------- supply and references
+vvdda  vdda  0      dc {vdd}
+vvcm   vcm   0      dc 1.65
+vhold  hold  0      dc 0
 
-* ---------------------------------------------------------------------------
-* DUT 1: Y from 1.65 V through 10 kOhm, X into 9 kOhm to 1.65 V
-* ---------------------------------------------------------------------------
-* Vsig starts at zero amplitude; .control raises it for the THD run
-Vy       ysrc  ysig  dc 1.65 ac 1
-Vsig     ysig  0     dc 0 sin(0 0 1meg)
-Ry       ysrc  y     10k
-Vxm      x     xi    0
-Rx       xi    xl    9k
-Vxl      xl    0     1.65
-Iac      0     x     dc 0 ac 0
+* ---------------------------------------------------------------- DUT 1: X into 10 kOhm, as DOCCII 1
+* vy moves Y for the headroom points; X then carries (vy - 1.65)/(10k + R_X).
+ibias1 ibias1 0     dc 10u
+rbias1 ibias1 0     10meg
+vy     y1    0      dc 1.65 sin(1.65 0 1meg)
+vix1   x1    xl1    dc 0
+rx1    xl1   vcm    10k
+vizp1  zp1   zpl1   dc 0
+rzp1   zpl1  vcm    20k
+vizn1  zn1   znl1   dc 0
+rzn1   znl1  vcm    1k
+xdut1 vdda 0 hold ibias1 y1 x1 zp1 zn1 docc
 
-xdut vdda 0 ibias y x zp zn docc
+* ---------------------------------------------------------------- DUT 2: X into C2, as DOCCII 2
+ibias2 ibias2 0     dc 10u
+rbias2 ibias2 0     10meg
+vy2    ysrc2 0      dc 1.65 ac 0
+ry2    ysrc2 y2     10k
+iinj   0     x2     dc 0 ac 0
+vix2   x2    xc2    dc 0
+xc2a   xc2   0      sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
+xc2b   xc2   0      sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
+xc2c   xc2   0      sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
+xc2d   xc2   0      sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
+vizp2  zp2   zpl2   dc 0
+xrzp2  zpl2  vcm    0 sky130_fd_pr__res_high_po W=1.41 L=85.5 mult=1
+radc2  zpl2  zps2   1k
+cadc2  zps2  0      2p
+vizn2  zn2   znl2   dc 0
+rzn2   znl2  vcm    1k
+xdut2 vdda 0 hold ibias2 y2 x2 zp2 zn2 docc
 
-Rzp      zp    zpm   1k
-Vzp      zpm   0     1.65
-Rzn      zn    znm   1k
-Vzn      znm   0     1.65
-
-* ---------------------------------------------------------------------------
-* DUT 2: same drive, X into 16 pF to vss, own supply and bias
-* ---------------------------------------------------------------------------
-Vdda2    vdda2 0     {vdd}
-Ibias2   ibias2 0    10u
-Vy2      ysrc2 0     dc 1.65 ac 1
-Ry2      ysrc2 y2    10k
-Vxm2     x2    xc    0
-Cx2      xc    0     16p
-
-xdut2 vdda2 0 ibias2 y2 x2 zp2 zn2 docc
-
-Rzp2     zp2   zpm2  1k
-Vzp2     zpm2  0     1.65
-Rzn2     zn2   znm2  1k
-Vzn2     znm2  0     1.65
+* ---------------------------------------------------------------- lag replica on a cp-like node
+vlag   vdda  vddl   dc 0
+ibl    ibl   0      dc 1u
+icp    0     cp     dc 0 ac 0
+xrcp   cp    vcm    0 sky130_fd_pr__res_high_po W=1.41 L=85.5 mult=1
+xlag vddl 0 ibl cp cpl lag
 
 .control
 set num_threads=1
 option seed=1
 
-* idle supply current
+* idle supply current of one conveyor and of one replica, from a transient
 tran 5n 3u
-meas tran idd_a avg i(vdda) from=1u to=3u
-let idd_ua = -idd_a*1e6
-echo "idd_ua = $&idd_ua"
-
-* offset of X against Y
+meas tran idd_a avg i(vvdda) from=1u to=3u
+meas tran lag_a avg i(vlag) from=1u to=3u
+let docc_idd_ua = (-idd_a - lag_a)*1e6/2
+let lag_idd_ua = lag_a*1e6
+echo "docc_idd_ua = $&docc_idd_ua"
+echo "lag_idd_ua = $&lag_idd_ua"
 op
-let vx_offset_mv = (v(x)-v(y))*1000
+let vx_offset_mv = (v(x2) - v(y2))*1000
 echo "vx_offset_mv = $&vx_offset_mv"
 
-* upper-side saturation margins at Y = 1.8 V
-alter vy dc=1.8
-alter vxl dc=1.8
+* V_DS - V_DSAT at +25 uA and -25 uA of X current; Z+ then swings 0.5 V
+alter vy dc=1.94
 op
-let mn_margin_mv = (abs(@m.xdut.xm24.msky130_fd_pr__nfet_g5v0d10v5[vds])-abs(@m.xdut.xm24.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))*1000
-let n3_margin_mv = (abs(@m.xdut.xm16.msky130_fd_pr__nfet_g5v0d10v5[vds])-abs(@m.xdut.xm16.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))*1000
-let n1c_margin_mv = (abs(@m.xdut.xm19.msky130_fd_pr__nfet_g5v0d10v5[vds])-abs(@m.xdut.xm19.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))*1000
-let bfeed_margin_mv = (abs(@m.xdut.xm15.msky130_fd_pr__pfet_g5v0d10v5[vds])-abs(@m.xdut.xm15.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))*1000
-let fold_margin_mv = (abs(@m.xdut.xm26.msky130_fd_pr__pfet_g5v0d10v5[vds])-abs(@m.xdut.xm26.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))*1000
-let foldc_margin_mv = (abs(@m.xdut.xm27.msky130_fd_pr__pfet_g5v0d10v5[vds])-abs(@m.xdut.xm27.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))*1000
-let foldcg_margin_mv = (abs(@m.xdut.xm28.msky130_fd_pr__pfet_g5v0d10v5[vds])-abs(@m.xdut.xm28.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))*1000
-echo "mn_margin_mv = $&mn_margin_mv"
-echo "n3_margin_mv = $&n3_margin_mv"
-echo "n1c_margin_mv = $&n1c_margin_mv"
-echo "bfeed_margin_mv = $&bfeed_margin_mv"
-echo "fold_margin_mv = $&fold_margin_mv"
-echo "foldc_margin_mv = $&foldc_margin_mv"
-echo "foldcg_margin_mv = $&foldcg_margin_mv"
+let ix_high_ua = i(vix1)*1e6
+let zp_push_mv = 1000*min(abs(@m.xdut1.xmz1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut1.xmz1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]), abs(@m.xdut1.xmz2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut1.xmz2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let b_feed_mv = 1000*(abs(@m.xdut1.xml1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut1.xml1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let mn_mv = 1000*(@m.xdut1.xmx1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut1.xmx1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+echo "ix_high_ua = $&ix_high_ua"
+echo "zp_push_margin_mv = $&zp_push_mv"
+echo "b_feed_margin_mv = $&b_feed_mv"
+echo "mn_margin_mv = $&mn_mv"
+alter vy dc=1.36
+op
+let ix_low_ua = i(vix1)*1e6
+let zp_pull_mv = 1000*min(@m.xdut1.xmz3.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut1.xmz3.msky130_fd_pr__nfet_g5v0d10v5[vdsat], @m.xdut1.xmz4.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut1.xmz4.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let mp_mv = 1000*(abs(@m.xdut1.xmx2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut1.xmx2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "ix_low_ua = $&ix_low_ua"
+echo "zp_pull_margin_mv = $&zp_pull_mv"
+echo "mp_margin_mv = $&mp_mv"
 alter vy dc=1.65
-alter vxl dc=1.65
 
-* Z offsets at zero X current, DC transfer over +-15 uA
-dc vxl 1.4 1.9 1m
-let ix  = i(vxm)
-let izp = i(vzp)
-let izn = i(vzn)
+* Z offsets at zero X current and DC gains over +-15 uA
+dc vy 1.4 1.9 2m
+let ix = i(vix1)
+let izp = i(vizp1)
+let izn = i(vizn1)
 meas dc zp0 find izp when ix=0
 meas dc zn0 find izn when ix=0
 meas dc zp_lo find izp when ix=-15u
@@ -97,104 +103,78 @@ meas dc zn_lo find izn when ix=-15u
 meas dc zn_hi find izn when ix=15u
 let zp_offset_na = zp0*1e9
 let zn_offset_na = zn0*1e9
-let gain_zp_dc = (zp_hi-zp_lo)/30u
-let gain_zn_dc = (zn_hi-zn_lo)/30u
+let gain_zp_dc = (zp_hi - zp_lo)/30u
+let gain_zn_dc = (zn_hi - zn_lo)/30u
 echo "zp_offset_na = $&zp_offset_na"
 echo "zn_offset_na = $&zn_offset_na"
 echo "gain_zp_dc = $&gain_zp_dc"
 echo "gain_zn_dc = $&gain_zn_dc"
 
-* current transfer, Y driven
-ac dec 40 10k 1g
-let hzp  = i(vzp)/i(vxm)
-let hzn  = i(vzn)/i(vxm)
-let mzp  = mag(hzp)
-let mzn  = mag(hzn)
-let dbzp = db(hzp)
-let dbzn = db(hzn)
-let szp  = mzp*real(hzp)/mag(real(hzp))
-let szn  = mzn*real(hzn)/mag(real(hzn))
-meas ac gain_zp find szp at=1meg
-meas ac gain_zn find szn at=1meg
-meas ac bwzp when dbzp=-3
-meas ac bwzn when dbzn=-3
-meas ac peak_zp_db max dbzp from=10k to=50meg
-meas ac peak_zn_db max dbzn from=10k to=50meg
-let bw_zp_mhz = bwzp/1e6
-let bw_zn_mhz = bwzn/1e6
-let hzp2  = i(vzp2)/i(vxm2)
-let hzn2  = i(vzn2)/i(vxm2)
-let mzp2  = mag(hzp2)
-let mzn2  = mag(hzn2)
-let dbzp2 = db(hzp2)
-let dbxy2 = db(v(x2)/v(y2))
-let szp2  = mzp2*real(hzp2)/mag(real(hzp2))
-let szn2  = mzn2*real(hzn2)/mag(real(hzn2))
-meas ac gain_zp_cx find szp2 at=1meg
-meas ac gain_zn_cx find szn2 at=1meg
-meas ac bwzp2 when dbzp2=-3
-meas ac peak_vx_cx_db max dbxy2 from=10k to=50meg
-let bw_zp_cx_mhz = bwzp2/1e6
-echo "gain_zp = $&gain_zp"
-echo "gain_zn = $&gain_zn"
-echo "bw_zp_mhz = $&bw_zp_mhz"
-echo "bw_zn_mhz = $&bw_zn_mhz"
-echo "peak_zp_db = $&peak_zp_db"
-echo "peak_zn_db = $&peak_zn_db"
-echo "gain_zp_cx = $&gain_zp_cx"
-echo "gain_zn_cx = $&gain_zn_cx"
-echo "bw_zp_cx_mhz = $&bw_zp_cx_mhz"
-echo "peak_vx_cx_db = $&peak_vx_cx_db"
-
-* X impedance with Y held, 9 kOhm load removed from the result
-alter @vy[acmag]=0
-alter @vy2[acmag]=0
-alter @iac[acmag]=1
-ac dec 10 1k 10meg
-let rx  = mag(1/(1/v(x) - 1/9k))
-meas ac rx_ohm find rx at=1k
-meas ac rx_1mhz_ohm find rx at=1meg
-echo "rx_ohm = $&rx_ohm"
-echo "rx_1mhz_ohm = $&rx_1mhz_ohm"
-
-* excess phase of I(zn) at 5 MHz with 16 pF on X, beyond the single pole of R_X and 16 pF
-set rx_value = $&rx_ohm
-alter @iac[acmag]=0
+* complex gains at 1 MHz with X into C2
 alter @vy2[acmag]=1
-ac lin 1 5meg 5meg
-let w = 2*pi*frequency
-let hzn2 = i(vzn2)/(-1*j(w*16p)*v(y2))
-let ex_zn_cx_5mhz_deg = 180/pi*(ph(hzn2) + atan(w*16p*$rx_value))
-echo "ex_zn_cx_5mhz_deg = $&ex_zn_cx_5mhz_deg"
+ac lin 1 1meg 1meg
+let hzp = i(vizp2)/i(vix2)
+let hzn = i(vizn2)/i(vix2)
+let gain_zp = mag(hzp)
+let phase_zp_deg = 180/pi*ph(hzp)
+let gain_zn = mag(hzn)
+let phase_zn_deg = 180/pi*ph(-hzn)
+echo "gain_zp = $&gain_zp"
+echo "phase_zp_deg = $&phase_zp_deg"
+echo "gain_zn = $&gain_zn"
+echo "phase_zn_deg = $&phase_zn_deg"
 
-* THD of I(zp) at 10 uA peak X current, 1 MHz, from Fourier integrals over six periods
-alter @vsig[sin] = [ 0 0.109 1meg ]
+* R_X at 1 MHz with Y held, C2 removed from the result; the replica's lag on cp
+alter @vy2[acmag]=0
+alter @iinj[acmag]=1
+alter @icp[acmag]=1
+ac lin 1 1meg 1meg
+let w = 2*pi*1meg
+let c2 = imag(i(vix2)/v(xc2))/w
+let zx = 1/(1/v(x2) - j(w*c2))
+let rx_1mhz_ohm = real(zx)
+let tau2_ns = rx_1mhz_ohm*c2*1e9
+let hlag = v(cpl)/v(cp)
+let lag_1mhz_deg = -180/pi*ph(hlag)
+let lag_tau_ns = 1e9*tan(-ph(hlag))/w
+let lag_tau_ratio = lag_tau_ns/tau2_ns
+echo "rx_1mhz_ohm = $&rx_1mhz_ohm"
+echo "tau2_ns = $&tau2_ns"
+echo "lag_1mhz_deg = $&lag_1mhz_deg"
+echo "lag_tau_ratio = $&lag_tau_ratio"
+alter @iinj[acmag]=0
+alter @icp[acmag]=0
+
+* current noise of Z- over 10 kHz to 2 MHz, DUT 2, Y from 10 kOhm
+alter @vy2[acmag]=1
+noise v(znl2) vy2 dec 20 10k 2meg
+let zn_noise_na_rms = onoise_total/1k*1e9
+echo "zn_noise_na_rms = $&zn_noise_na_rms"
+
+* THD of I(zp) near 20 uA peak X current, 1 MHz, DUT 1
+setplot const
+alter @vy[sin] = [ 1.65 0.26 1meg ]
 tran 2n 10u 4u
 let w = 2*pi*1meg
-let xc = i(vxm)*cos(w*time)
-let xs = i(vxm)*sin(w*time)
-meas tran ixc integ xc from=4u to=10u
-meas tran ixs integ xs from=4u to=10u
-let ix_peak_ua = 1e6*sqrt(ixc^2+ixs^2)/3u
-let hsum = 0
 let h1 = 0
+let hsum = 0
 let k = 1
 while k <= 5
-  let zc = i(vzp)*cos(k*w*time)
-  let zs = i(vzp)*sin(k*w*time)
+  let zc = i(vizp1)*cos(k*w*time)
+  let zs = i(vizp1)*sin(k*w*time)
   meas tran hc integ zc from=4u to=10u
   meas tran hs integ zs from=4u to=10u
   if k = 1
-    let h1 = sqrt(hc^2+hs^2)
+    let h1 = sqrt(hc^2 + hs^2)
   else
     let hsum = hsum + hc^2 + hs^2
   end
   let k = k + 1
 end
 let thd_zp_pct = 100*sqrt(hsum)/h1
-echo "ix_peak_ua = $&ix_peak_ua"
+let izp_peak_ua = 1e6*h1/3u
+echo "izp_peak_ua = $&izp_peak_ua"
 echo "thd_zp_pct = $&thd_zp_pct"
-
 .endc
 
 .end

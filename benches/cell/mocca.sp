@@ -12,8 +12,11 @@
 Vdda     vdda  0     {vdd}
 Vcm      vcm   0     1.65
 Vret     vret  0     1.65
-Iia      ia    0     10u
-Iib      ib    0     20u
+Iia      ia    0     2u
+Ria      ia    0     10meg
+Iib      ib    0     4u
+Rib      ib    0     10meg
+Vhold    hold  0     0
 
 * ---------------------------------------------------------------------------
 * Input source: sensor current with 1 MOhm and 2 pF, pin current via Vmin
@@ -23,20 +26,20 @@ Rsrc     src   vret  1meg
 Csrc     src   0     2p
 Vmin     src   in    0
 
-xdut vdda 0 vcm ia ib in o1 o2 o3 o4 o5 mocca
+xdut vdda 0 hold vcm ia ib in o1 o2 o3 o4 o5 mocca
 
 * ---------------------------------------------------------------------------
-* Outputs: 1 kOhm into 1.65 V, current measured in each return source
+* Outputs: 20 kOhm into 1.65 V, current measured in each return source
 * ---------------------------------------------------------------------------
-Ro1      o1    m1    1k
+Ro1      o1    m1    20k
 Vo1      m1    0     1.65
-Ro2      o2    m2    1k
+Ro2      o2    m2    20k
 Vo2      m2    0     1.65
-Ro3      o3    m3    1k
+Ro3      o3    m3    20k
 Vo3      m3    0     1.65
-Ro4      o4    m4    1k
+Ro4      o4    m4    20k
 Vo4      m4    0     1.65
-Ro5      o5    m5    1k
+Ro5      o5    m5    20k
 Vo5      m5    0     1.65
 
 .control
@@ -84,26 +87,26 @@ let hr_ns   = @m.xdut.xns.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xns.msky1
 let hr_nsrc = @m.xdut.xnsrc.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xnsrc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let hr_nsr  = @m.xdut.xnsr.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xnsr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let hr_nsa  = @m.xdut.xnsa.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xnsa.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let hr_po1  = abs(@m.xdut.xpo_o1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpo_o1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hr_poc1 = abs(@m.xdut.xpoc_o1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpoc_o1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hr_po5  = abs(@m.xdut.xpo_o5.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpo_o5.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hr_poc5 = abs(@m.xdut.xpoc_o5.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpoc_o5.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hr_noc1 = @m.xdut.xnoc_o1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xnoc_o1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let hr_no1  = @m.xdut.xno_o1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xno_o1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let hr_po1  = abs(@m.xdut.xpo1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let hr_poc1 = abs(@m.xdut.xpoc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpoc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let hr_po5  = abs(@m.xdut.xpo5.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpo5.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let hr_poc5 = abs(@m.xdut.xpoc5.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpoc5.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let hr_noc1 = @m.xdut.xnoc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xnoc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let hr_no1  = @m.xdut.xno1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xno1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 foreach dev mn pf nf mp pc pq pqc ns nsrc nsr nsa po1 poc1 po5 poc5 noc1 no1
   let hr_mv = hr_{$dev} * 1e3
   echo "headroom_{$dev}_mv = $&hr_mv"
 end
-print v(in) v(xdut.b) v(xdut.a) v(xdut.q) v(xdut.r) v(xdut.dn) v(xdut.gp) v(xdut.g1) v(xdut.g1x) v(xdut.gpx) v(xdut.h) v(xdut.hn) v(xdut.vcn) v(xdut.vcp)
+print v(in) v(xdut.b) v(xdut.a) v(xdut.q) v(xdut.r) v(xdut.dn) v(xdut.gp) v(xdut.g1) v(xdut.vbxf) v(xdut.vbyf) v(xdut.xr) v(xdut.yr) v(xdut.vcn) v(xdut.vcp)
 
 * outputs held at the compliance limits vcm +- 0.3 V
 alter vo1 dc = 1.95
 alter vo5 dc = 1.35
 op
-let hr_poc1_hi = abs(@m.xdut.xpoc_o1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpoc_o1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hr_po1_hi  = abs(@m.xdut.xpo_o1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpo_o1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hr_noc5_lo = @m.xdut.xnoc_o5.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xnoc_o5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let hr_no5_lo  = @m.xdut.xno_o5.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xno_o5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let hr_poc1_hi = abs(@m.xdut.xpoc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpoc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let hr_po1_hi  = abs(@m.xdut.xpo1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let hr_noc5_lo = @m.xdut.xnoc5.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xnoc5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let hr_no5_lo  = @m.xdut.xno5.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xno5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 foreach dev poc1_hi po1_hi noc5_lo no5_lo
   let hr_mv = hr_{$dev} * 1e3
   echo "headroom_{$dev}_mv = $&hr_mv"
@@ -183,7 +186,7 @@ echo "phase_o1_10mhz_deg = $&phase_o1_10mhz"
 echo "phase_o5_10mhz_deg = $&phase_o5_10mhz"
 
 * ------------------------------------------------------------ gain against IB/IA
-foreach ibias 16u 24u
+foreach ibias 3u 5u
   alter iib dc = $ibias
   ac lin 1 10k 10k
   let kx = real(i(vo3) / i(vmin))
@@ -191,14 +194,16 @@ foreach ibias 16u 24u
   echo "k_gain_ib_$ibias = $&kx"
   echo "k_o5_ib_$ibias = $&kx_o5"
 end
-alter iib dc = 20u
+alter iib dc = 4u
 
 * ------------------------------------------------------------ large-signal linearity
-dc iin -21u 21u 0.25u
+dc iin -26u 26u 0.25u
 let ipin = i(vmin)
 let io3  = i(vo3)
 let io5  = i(vo5)
 let vin  = v(in)
+meas dc io3_p25 find io3 when ipin=25u
+meas dc io3_n25 find io3 when ipin=-25u
 meas dc io3_p20 find io3 when ipin=20u
 meas dc io3_n20 find io3 when ipin=-20u
 meas dc io3_p10 find io3 when ipin=10u
@@ -212,6 +217,10 @@ let k_small    = (io3_p10 - io3_n10) / 20u
 let dev_p20    = (io3_p20 - io3_0) / 20u / k_small - 1
 let dev_n20    = (io3_0 - io3_n20) / 20u / k_small - 1
 let lin_err_pct = 100 * max(abs(dev_p20), abs(dev_n20))
+let dev_p25 = (io3_p25 - io3_0) / 25u / k_small - 1
+let dev_n25 = (io3_0 - io3_n25) / 25u / k_small - 1
+let lin_err25_pct = 100 * max(abs(dev_p25), abs(dev_n25))
+echo "lin_err_25ua_pct = $&lin_err25_pct"
 let k_o5_large = (io5_p20 - io5_n20) / 40u
 let vin_swing_mv = (vin_p20 - vin_n20) * 1e3
 echo "lin_err_20ua_pct = $&lin_err_pct"

@@ -178,3 +178,26 @@ close $channel
 set channel [open [file join $here select_none.dat] w]
 puts $channel [select_row $levels]
 close $channel
+
+# noise summaries: three devices of 60, 30 and -10 % (a fully-on switch's
+# negative thermal noise), their own sources, and the input-referred lines
+proc write_lines {name lines} {
+    set channel [open [file join $::here $name] w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+set summary {
+    {inoise_total 4.0e-16}
+    {onoise_total 1.0e-8}
+    {onoise_total_m.xdut.xm5 6.0e-9}
+    {onoise_total_m.xdut.xm5_id 1.0e-9}
+    {onoise_total_m.xdut.xm5_1overf 5.0e-9}
+    {onoise_total_r.xdut.xr1 3.0e-9}
+    {onoise_total_r.xdut.xr1_thermal 3.0e-9}
+    {onoise_total_m.xdut.xm12 -1.0e-9}
+    {onoise_total_m.xdut.xm12_id -1.0e-9}
+}
+write_lines noise_contrib.dat [lmap entry $summary {format "%s = %.6e" {*}$entry}]
+write_lines noise_contrib_reversed.dat [lmap entry [lreverse $summary] {format "%s = %.6e" {*}$entry}]
+write_lines noise_contrib_garbled.dat {"onoise_total = 1.0e-8" "onoise_total_m.xdut.xm5 = nan"}
+write_lines noise_contrib_no_total.dat {"onoise_total_m.xdut.xm5 = 6.0e-9"}
