@@ -221,3 +221,140 @@ failing cases worked out by hand; none was simulated in the review.
      - minor
      - Open; a signature of several DC nodes is planned.
      - top_run.tcl
+
+5 Second round: the first circuit over corners and mismatch
+-----------------------------------------------------------
+
+The first circuit's corners and mismatch gave the findings V1 to V12, and the
+review of the plan changes that followed gave S1 to S5. Each is listed with
+what was built for it and the run that covers it. Figures come from the
+schematic unless they name the extracted DOCCII.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - V1
+     - The fixed 3.5 pF lag on cp and cn moved ±5 deg over the corners while R_X2 moved ±2 %; f0_cal read 1027 and 969.95 kHz.
+     - blocker
+     - Two parts. A quarter-scale replica of the conveyor's follower and X stage (cell lag) follows cp's tap into a MIM, with a time constant of 0.67 to 0.70 of R_X2 C2 over the corners (lag cell bench). Comparator load strings (trim_rc) share the trim code and carry a MIM on their taps, so that share is constant after trim. The lock table is below.
+     - f0_cal and f0_cal_typical (top bench)
+   * - V2
+     - The DC offset of cp - cn decided the search under mismatch.
+     - blocker
+     - Correlated double sampling: 1 pF sampling capacitors reset to vcm from the rising to the falling crossing, matched dummies switched in when sample opens, and the logic's sample output. A 126 mV offset still calibrated (top bench by hand, one sample).
+     - f0_cal_mismatch; the top bench prints cpcn_tone_mv beside f0
+   * - V3
+     - K sat on compression; the worst of 30 samples gave Q 0.832.
+     - major
+     - No shifter and no bypass capacitor, so K is flat to 1 % up to 20 MHz (1.745 at 10 kHz, 1.762 at 1 MHz). K follows IB/IA only with a slope of 0.22, since the device ratio sets it (pending row k-law).
+     - q_untrimmed, q_untrimmed_mismatch; mocca bench; pending k-law
+   * - V4
+     - A third of R1 was not poly.
+     - major
+     - Tap gates twice as wide (235 Ohm at tt). R_X1 stays near 2.3 kOhm, because a lower R_X cost the high-pass loop its margin, but DOCCII 1 now takes a constant-gm share of its bias so that R_X1 follows the poly. The trim bench prints fixed_share_pct.
+     - trim bench, both span rows; trim_step still pending
+   * - V5
+     - Dynamic range 52.1 dB.
+     - blocker
+     - Class-AB conveyor outputs without the 6/23 branch, gm/Id near 5 mirrors with L of 2 um on NMOS, RC-filtered nc line. The conveyors' noise at bp fell from 293 and 252 uV to 122 and 104 uV (by hand, tt). The dr bench prints the ten largest contributors.
+     - dr bench, every corner
+   * - V6
+     - The filter's DC state formed 8 us after power-up.
+     - major
+     - C1 and C2 are held at vcm while rst_n is low, and the bias filters are bypassed. The startup bench follows n1, x2 and bp and prints the release step (release_step_mv, release_shift_pct).
+     - startup row; pending startup-release
+   * - V7
+     - NMOS with bodies off vss had no isolated well.
+     - major
+     - Deep N-well capacitance in every schematic (fixed capacitors, see the failures note); the drawn DOCCII has its isolated p-wells in deep N-well with their own taps.
+     - lvs of the DOCCII; planted fault docc_pwell_tap
+   * - V8
+     - M43's claim did not hold.
+     - minor
+     - The 6/23 branch and M43 are gone.
+     - docc bench (gain_error_pct)
+   * - V9
+     - docc, mocca and bias were typed out by Python.
+     - minor
+     - Their schematics are the edited source; the generators are gone.
+     - make generated and the diff in make check
+   * - V10
+     - Benches saved every node.
+     - minor
+     - ac, trim, stab and dr save only what they measure.
+     - read in the decks
+   * - V11
+     - biquad_core.spice gave reasons per group.
+     - minor
+     - A reason beside each device.
+     - read in the file
+   * - V12
+     - The two top runs were matched on cp - cn alone.
+     - minor
+     - cp - cn and the four bias lines are compared; the bench fails when one differs by more than its tolerance (signature_mv).
+     - top bench; tests signature_*
+   * - S1
+     - The sampling capacitor's load on cp changes between the two instants.
+     - major
+     - Matched dummy capacitor and gate load; the change is 1.0 to 3.4 fF (comp cell bench). The shifters move by 0.35 to 0.39 ns over the corners.
+     - comp bench; f0_cal
+   * - S2
+     - One lag cannot track a lead of unlike parts.
+     - major
+     - The two-part network of V1.
+     - lock table below; f0_cal
+   * - S3
+     - R_X is not 1/gm of the X pair.
+     - major
+     - Measured: R_X is 1.04 to 1.10 times 1/(gm_n + gm_p) of the X pair, d ln R_X / d ln I is -0.91/-0.94 (tt), -0.93/-0.95 (slow_cold) and -0.85/-0.91 (fast_hot) for +20 %/-20 % of bias. The replica was built for the lock; the constant-gm share is used for R_X1 only.
+     - conveyor cell bench by hand
+   * - S4
+     - Bias filters at 50 kHz broke the startup row.
+     - blocker
+     - Filters bypassed while rst_n is low; the bias settles 1.4 us after VDDA at 90 % (tt).
+     - startup row
+   * - S5
+     - Degeneration does not fit a swinging output at slow_cold.
+     - major
+     - No degeneration on any swinging output. The Z+ halves keep 164 and 227 mV at ±24 uA of X current at slow_cold (conveyor cell bench).
+     - headroom row (MO-CCCA); pending headroom-docc
+
+6 Lock error
+------------
+
+The lock error is the frequency where cp - cn is in phase with the input
+against the band-pass peak, at the code nearest 1 MHz. A search that keeps a
+bit while f0 lies above the tone ends up to one step above it, so the lock is
+aimed half a step (about +0.9 %) above the peak. The table below was run by
+hand with a full DOCCII biased at 2 uA standing in for the lag cell and
+baseline amplifier and conveyors; it showed that the two-part network tracks.
+The final network (lag cell, 4 pF tap pole, 1 pF sampling front end) is
+judged by f0_cal at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - band-pass peak (kHz)
+     - lock error (%)
+   * - tt
+     - 15
+     - 998.3
+     - +0.74
+   * - slow_cold
+     - 3
+     - 1025.1
+     - +0.07
+   * - fast_hot
+     - 29
+     - 968.6
+     - +0.47
+
+The crossings are not run yet for this table.

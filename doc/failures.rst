@@ -7,7 +7,8 @@ Design failures
 
 Each failure below was met while building the biquad. The run named with it
 is the one that showed it. Every figure here comes from schematic
-simulation, since no block is drawn yet and the model is not built.
+simulation unless it says that it comes from the extracted DOCCII; the model
+is not built.
 
 1. MO-CCCA dead at power-up
 ---------------------------
@@ -95,3 +96,61 @@ Under mismatch the DC offset of cp - cn reaches tens of mV (ac bench, 30
 samples), against about 8 mV per percent of f0. The mirrors that carry o1, o4
 and o5 are sized for bandwidth, not for 40 nA. f0_cal_mismatch and
 q_untrimmed_mismatch stay pending.
+
+8. R_X that moves against the poly
+----------------------------------
+
+The redesigned DOCCII's R_X at 1 MHz came to 2270, 1949 and 2514 Ohm at tt,
+slow_cold and fast_hot on a constant 10 uA bias (conveyor cell bench), so
+the non-poly share of R1 fell where the poly rose. That spreads the trim
+step further than the first circuit's flat R_X did, and it lowered Q at
+fast_hot to 0.880 (ac bench). d ln R_X / d ln I measured -0.85 to -0.95.
+DOCCII 1 now takes 72 % of its bias from a constant-gm cell with a poly
+resistor, which brings R_X1 plus the tap gate to +8.7 % and -10.5 % against
+the poly's +9.8 % and -11.2 % (run by hand, bias and conveyor alone).
+DOCCII 2 and the lag replicas stay on the constant bias, because a lower
+R_X2 at fast_hot took the phase margin at code 31 from 48 to 28 deg (stab
+bench, fast_hot).
+
+9. Phase margin lost to the higher K
+------------------------------------
+
+The new MO-CCCA needs K near 1.75 for Q near 1, and with the 3 pF tap pole
+the whole core had 27.9 deg at code 31 (stab bench, tt). The tap pole is
+now 4 pF (45 by 45 um), which gives 47.0 to 70 deg over the codes and
+corners at a Q of 0.88 to 0.94 (stab and ac benches). The margin and Q now
+trade against each other through the tap pole and K, and neither has room
+left at fast_hot.
+
+10. Extracted DOCCII in the whole circuit
+-----------------------------------------
+
+With the drawn DOCCII's extracted netlist in the core, Q fell to 0.857 and
+the phase margin at code 31 to 43.9 deg at fast_hot (ac and stab benches,
+extracted DOCCII). The whole-circuit benches therefore still simulate its
+schematic, and the item stands in the pending list.
+
+11. Well diodes that upset the operating point
+----------------------------------------------
+
+The kit's pw2dn, ps2dn and pw2nd diodes drew microamps at the operating
+point, or stalled a transient, wherever no ideal source drove their nodes
+(block benches). The deep N-well junctions of the schematics are fixed
+capacitors at the kit diodes' reverse-bias values instead, until the
+extraction replaces them.
+
+12. Reset release disturbs the IA line
+--------------------------------------
+
+Releasing rst_n opens the bypass of the MO-CCCA's bias filters and moves
+its IA current by about 4 %, which has not settled 12 us later (startup
+bench, tt, release_shift_pct). The bias settles within 1.4 us of VDDA at
+90 % while reset is held. The release is listed as open.
+
+13. Slow decks
+--------------
+
+With the new blocks the operating point of the whole core needs gmin
+stepping, and the trim bench took about 75 s a code. The decks no longer
+compute an operating point of their own before each AC or noise analysis,
+since ngspice computes one for it.
