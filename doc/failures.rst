@@ -154,3 +154,11 @@ With the new blocks the operating point of the whole core needs gmin
 stepping, and the trim bench took about 75 s a code. The decks no longer
 compute an operating point of their own before each AC or noise analysis,
 since ngspice computes one for it.
+
+14. Bias settling at slow_cold
+------------------------------
+
+The startup row, met by the first circuit, read 10.20 us at slow_cold on the
+second (fresh-clone run, startup bench); tt and fast_hot settle well inside
+10 us. Which current settles late has not been analysed yet, and the row is
+listed as open.
