@@ -40,11 +40,11 @@ xcmp vdda vddd vss vcm strobe sample cpl cnl decision comparator
 * ---------------------------------------------------------------- C1 and C2
 xc1a n1 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ 4 x 4 pF, 16 pF for f0 at 10 kOhm
 xc1b n1 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ bottom plate on vss
-xc1c n1 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ same unit, common-centroid with xc1a
+xc1c n1 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ same unit
 xc1d n1 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ same unit
 xc2a x2 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ same units as C1
 xc2b x2 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ bottom plate on vss
-xc2c x2 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ same unit, common-centroid with xc2a
+xc2c x2 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ same unit
 xc2d x2 vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1  $ same unit
 
 * ---------------------------------------------------------------- reset hold of C1 and C2
