@@ -117,7 +117,10 @@ echo "dr_code = $&best"
 set index = "$&best"
 alter vsel$index dc = $high
 
-* noise of the band-pass output
+* noise of the band-pass output; ngspice runs no noise analysis under a
+* save list of node voltages, so the list is cleared for the two noise runs
+delete all
+save all
 noise v(bp) itone dec 20 5k 4meg
 setplot previous
 wrdata dr_noise.dat onoise_spectrum
@@ -131,7 +134,9 @@ print all > dr_contrib.dat
 unset sqrnoise
 setplot const
 
-* THD against amplitude
+* THD against amplitude, saving the band-pass output alone again
+delete all
+save v(bp)
 foreach amplitude 2u 5u 10u 15u 20u 30u 40u 60u
   alter @itone[sin] = [ 0 $amplitude 1meg ]
   tran 2n 10u 0 5n

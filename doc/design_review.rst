@@ -219,7 +219,7 @@ failing cases worked out by hand; none was simulated in the review.
    * - P9
      - One DC value of cp - cn does not prove that both top runs drew the same mismatch.
      - minor
-     - Open; a signature of several DC nodes is planned.
+     - The two top runs are compared on four bias lines against vcm (V12).
      - top_run.tcl
 
 5 Second round: the first circuit over corners and mismatch
@@ -297,7 +297,7 @@ schematic unless they name the extracted DOCCII.
    * - V12
      - The two top runs were matched on cp - cn alone.
      - minor
-     - cp - cn and the four bias lines are compared; the bench fails when one differs by more than its tolerance (signature_mv).
+     - The four bias lines ibd1, ibd2, ia and ib are compared against vcm; the bench fails when one differs by more than 0.1 mV (signature_mv). cp - cn is not compared: its tone average holds the rectified tone and differed from its operating point by 1.08 mV at slow_cold with no mismatch.
      - top bench; tests signature_*
    * - S1
      - The sampling capacitor's load on cp changes between the two instants.

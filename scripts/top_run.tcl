@@ -72,13 +72,12 @@ proc simulate {folder name} {
 
 # Bias lines, against vcm, that both decks print as signature_LINE in mV.
 # They carry no tone, so their average over the tone equals their operating
-# point to a few uV, while two mismatch draws move them by about 1 mV. The
-# tone average of cp - cn moves with its own offset (1 mV at 125 mV), so it
-# is held to a looser, relative tolerance.
+# point to a few uV, while two mismatch draws move them by about 1 mV.
+# cp - cn is left out: its tone average holds the rectified part of the
+# tone, which differs from its operating point by 1.08 mV at slow_cold with
+# no mismatch at all (top bench of the last whole run).
 set signature_lines     {ibd1 ibd2 ia ib}
 set line_tolerance      0.1
-set cpcn_tolerance      1.0
-set cpcn_relative       0.02
 
 proc echoed {text name} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
@@ -108,9 +107,7 @@ measure::main {
     }
 
     # same mismatch draw in both runs
-    set tone [echoed $tran cpcn_tone_mv]
-    set quadruples [list cp-cn $tone [echoed $ac cpcn_cal_mv] \
-        [expr {$::cpcn_tolerance + $::cpcn_relative * abs($tone)}]]
+    set quadruples {}
     foreach line $::signature_lines {
         lappend quadruples $line [echoed $tran signature_$line] [echoed $ac signature_$line] $::line_tolerance
     }
