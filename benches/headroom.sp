@@ -87,8 +87,37 @@ csamhp hp_s 0 2p
 set num_threads=1
 op
 
-* The drawn DOCCII's devices are renumbered in its extracted netlist, so only
-* the MO-CCCA's devices above the vcm-level input are probed here.
+* conveyors: Z+ push and pull halves, b feed, X pair
+let m_docc1_mz1 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xmz1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xmz1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc1_mz1_mv = $&m_docc1_mz1"
+let m_docc1_mz2 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xmz2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xmz2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc1_mz2_mv = $&m_docc1_mz2"
+let m_docc1_ml1 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xml1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xml1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc1_ml1_mv = $&m_docc1_ml1"
+let m_docc1_mx1 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xmx1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xmx1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc1_mx1_mv = $&m_docc1_mx1"
+let m_docc1_mz3 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xmz3.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xmz3.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc1_mz3_mv = $&m_docc1_mz3"
+let m_docc1_mz4 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xmz4.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xmz4.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc1_mz4_mv = $&m_docc1_mz4"
+let m_docc1_mx2 = 1e3 * (abs(@m.xdut.xcore.xdocc1.xmx2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc1.xmx2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc1_mx2_mv = $&m_docc1_mx2"
+let m_docc2_mz1 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xmz1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xmz1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc2_mz1_mv = $&m_docc2_mz1"
+let m_docc2_mz2 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xmz2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xmz2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc2_mz2_mv = $&m_docc2_mz2"
+let m_docc2_ml1 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xml1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xml1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc2_ml1_mv = $&m_docc2_ml1"
+let m_docc2_mx1 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xmx1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xmx1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc2_mx1_mv = $&m_docc2_mx1"
+let m_docc2_mz3 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xmz3.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xmz3.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc2_mz3_mv = $&m_docc2_mz3"
+let m_docc2_mz4 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xmz4.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xmz4.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc2_mz4_mv = $&m_docc2_mz4"
+let m_docc2_mx2 = 1e3 * (abs(@m.xdut.xcore.xdocc2.xmx2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdocc2.xmx2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+echo "margin_xdocc2_mx2_mv = $&m_docc2_mx2"
+
+* amplifier above its vcm-level input
 let m_mn = 1e3 * (abs(@m.xdut.xcore.xmocca.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
 echo "margin_xmocca_mn_mv = $&m_mn"
 let m_pf = 1e3 * (abs(@m.xdut.xcore.xmocca.xpf.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xpf.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
@@ -117,7 +146,7 @@ let m_noc1 = 1e3 * (abs(@m.xdut.xcore.xmocca.xnoc1.msky130_fd_pr__nfet_g5v0d10v5
 echo "margin_xmocca_noc1_mv = $&m_noc1"
 let m_no1 = 1e3 * (abs(@m.xdut.xcore.xmocca.xno1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xno1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
 echo "margin_xmocca_no1_mv = $&m_no1"
-let headroom_mv = min(min(min(min(min(min(min(min(min(min(min(min(min(m_mn, m_pf), m_nf), m_mp), m_pc), m_pq), m_pqc), m_ns), m_po1), m_poc1), m_po5), m_poc5), m_noc1), m_no1)
+let headroom_mv = min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(m_mn, m_pf), m_nf), m_mp), m_pc), m_pq), m_pqc), m_ns), m_po1), m_poc1), m_po5), m_poc5), m_noc1), m_no1), m_docc1_mz1), m_docc1_mz2), m_docc1_ml1), m_docc1_mx1), m_docc1_mz3), m_docc1_mz4), m_docc1_mx2), m_docc2_mz1), m_docc2_mz2), m_docc2_ml1), m_docc2_mx1), m_docc2_mz3), m_docc2_mz4), m_docc2_mx2)
 echo "headroom_mv = $&headroom_mv"
 .endc
 .end

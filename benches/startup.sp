@@ -21,6 +21,10 @@ startup: bias currents and the filter's DC state from a VDDA ramp
 .param vdd=3.3 vdd_logic=1.8
 .param tramp=2u trelease=12u
 
+* Gear integration: with the trapezoidal rule the ammeter currents kept an
+* undamped step-to-step ringing of up to 2 % after the release edge.
+.options method=gear
+
 * ---------------------------------------------------------------- supplies and references
 vvdda vdda 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vvddd vddd 0 dc {vdd_logic}

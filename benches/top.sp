@@ -116,7 +116,7 @@ csamhp hp_s 0 {2p*adc_load + 1a}
 .control
 set num_threads=1
 save v(bp) v(xdut.xcore.cp) v(xdut.xcore.cn) v(done) v(rst_n) v(vddd) i(vvdda) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(vcm) v(xdut.xcore.ibd1) v(xdut.xcore.ibd2) v(xdut.xcore.ia) v(xdut.xcore.ib)
++ v(vcm) v(xdut.xcore.ibd1) v(xdut.xcore.ibd2) v(xdut.xcore.ia) v(xdut.xcore.ib) v(xdut.xcore.ibr1) v(xdut.xcore.ibr2)
 tran 2n 43u 0 5n
 meas tran vl find v(vddd) at=1u
 let half = vl / 2
@@ -150,8 +150,8 @@ meas tran cncp_avg avg v(xdut.xcore.cn) from=$&t_thd to=$&t_end
 let cpcn_tone_mv = (cpcn_avg - cncp_avg) * 1e3
 echo "cpcn_tone_mv = $&cpcn_tone_mv"
 
-* mismatch signature: the four bias lines, which carry no tone, against vcm
-foreach line ibd1 ibd2 ia ib
+* mismatch signature: six bias lines, which carry no tone, against vcm
+foreach line ibd1 ibd2 ia ib ibr1 ibr2
   meas tran line_avg avg v(xdut.xcore.$line) from=$&t_thd to=$&t_end
   meas tran vcm_avg avg v(vcm) from=$&t_thd to=$&t_end
   let signature_mv = (line_avg - vcm_avg) * 1e3

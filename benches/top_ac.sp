@@ -112,7 +112,7 @@ alter vsel$final dc = $high
 op
 let cpcn_cal_mv = (v(xdut.xcore.cp) - v(xdut.xcore.cn)) * 1e3
 echo "cpcn_cal_mv = $&cpcn_cal_mv"
-foreach line ibd1 ibd2 ia ib
+foreach line ibd1 ibd2 ia ib ibr1 ibr2
   let signature_mv = (v(xdut.xcore.$line) - v(vcm)) * 1e3
   echo "signature_$line = $&signature_mv"
 end

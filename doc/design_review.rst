@@ -219,7 +219,7 @@ failing cases worked out by hand; none was simulated in the review.
    * - P9
      - One DC value of cp - cn does not prove that both top runs drew the same mismatch.
      - minor
-     - The two top runs are compared on four bias lines against vcm (V12).
+     - The two top runs are compared on six bias lines against vcm (V12).
      - top_run.tcl
 
 5 Second round: the first circuit over corners and mismatch
@@ -262,18 +262,18 @@ schematic unless they name the extracted DOCCII.
    * - V5
      - Dynamic range 52.1 dB.
      - blocker
-     - Class-AB conveyor outputs without the 6/23 branch, gm/Id near 5 mirrors with L of 2 um on NMOS, RC-filtered nc line. The conveyors' noise at bp fell from 293 and 252 uV to 122 and 104 uV (by hand, tt). The dr bench prints the ten largest contributors.
+     - Class-AB conveyor outputs without the 6/23 branch, gm/Id near 5 mirrors with L of 2 um on NMOS, RC-filtered nc line. The conveyors' noise at bp fell from 293 and 252 uV to 122 and 104 uV (by hand, tt). The constant-gm share of DOCCII 1's bias is filtered on its mirror gate (failures note, item 18). The dr bench prints the ten largest contributors; it read 65.6 dB and 313.7 uV rms at tt with both blocks extracted.
      - dr bench, every corner
    * - V6
      - The filter's DC state formed 8 us after power-up.
      - major
      - C1 and C2 are held at vcm while rst_n is low, and the bias filters are bypassed. The startup bench follows n1, x2 and bp and prints the release step (release_step_mv, release_shift_pct).
-     - startup row; pending startup-release
+     - startup row; the startup bench prints release_shift_pct and release_edge_pct
    * - V7
      - NMOS with bodies off vss had no isolated well.
      - major
-     - Deep N-well capacitance in every schematic (fixed capacitors, see the failures note); the drawn DOCCII has its isolated p-wells in deep N-well with their own taps.
-     - lvs of the DOCCII; planted fault docc_pwell_tap
+     - The drawn DOCCII and MO-CCCA have their isolated p-wells in deep N-well, ringed by N-well on vdda, with their own taps; their schematics lost the fixed well capacitors when the extraction took them over.
+     - lvs of both blocks; planted faults docc_pwell_tap and mocca_o5_drain
    * - V8
      - M43's claim did not hold.
      - minor
@@ -297,7 +297,7 @@ schematic unless they name the extracted DOCCII.
    * - V12
      - The two top runs were matched on cp - cn alone.
      - minor
-     - The four bias lines ibd1, ibd2, ia and ib are compared against vcm; the bench fails when one differs by more than 0.1 mV (signature_mv). cp - cn is not compared: its tone average holds the rectified tone and differed from its operating point by 1.08 mV at slow_cold with no mismatch.
+     - Six bias lines (ibd1, ibd2, ia, ib, ibr1, ibr2) are compared against vcm; the bench fails when one differs by more than 0.1 mV (signature_mv). cp - cn is not compared, because its tone average holds the rectified tone (1.08 mV off its operating point at slow_cold with no mismatch).
      - top bench; tests signature_*
    * - S1
      - The sampling capacitor's load on cp changes between the two instants.
@@ -317,13 +317,13 @@ schematic unless they name the extracted DOCCII.
    * - S4
      - Bias filters at 50 kHz broke the startup row.
      - blocker
-     - Filters bypassed while rst_n is low; the bias settles 1.4 us after VDDA at 90 % (tt).
+     - Filters bypassed while rst_n is low, and the constant-gm start-up no longer oscillates at slow_cold; the bias settles 1.31, 1.82 and 0.84 us after VDDA at 90 % at tt, slow_cold and fast_hot (startup bench, schematic).
      - startup row
    * - S5
      - Degeneration does not fit a swinging output at slow_cold.
      - major
      - No degeneration on any swinging output. The Z+ halves keep 164 and 227 mV at ±24 uA of X current at slow_cold (conveyor cell bench).
-     - headroom row (MO-CCCA); pending headroom-docc
+     - headroom row, which probes both conveyors and the MO-CCCA in their schematics
 
 6 Lock error
 ------------

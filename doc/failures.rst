@@ -125,10 +125,23 @@ left at fast_hot.
 10. Extracted DOCCII in the whole circuit
 -----------------------------------------
 
-With the drawn DOCCII's extracted netlist in the core, Q fell to 0.857 and
+With the drawn DOCCII's extracted netlist in the core, Q fell to 0.852 and
 the phase margin at code 31 to 43.9 deg at fast_hot (ac and stab benches,
-extracted DOCCII). The whole-circuit benches therefore still simulate its
-schematic, and the item stands in the pending list.
+extracted DOCCII). Two causes were found. The schematic wrote the loop and
+X-pair devices as wide multi-finger devices (nf of 4 to 20), while the
+layout draws them as 5 and 7 um single-finger units, and ngspice biases the
+two differently: R_X at 1 MHz read 2526 Ohm from the schematic against
+2769 Ohm from the extraction at fast_hot, which cost about 2.6 % of Q. The
+extracted wiring on the loop nodes (a, b and y carried 231 to 339 fF
+against 0 to 10 fF estimated) cost about 3 % more. The schematic now
+writes the drawn units, the bootstrap capacitors CB1 and CB2 shrank from
+35 to 16 um a side, MU2 and MT3 moved next to the mirror gates they drive,
+and the tap pole xchp went from 4 to 3 pF. With both blocks extracted, Q
+reads 1.020, 1.053 and 0.926 and the smallest phase margin 55.9, 58.2
+and 54.6 deg at tt, slow_cold and fast_hot (ac and stab benches by hand,
+extracted DOCCII with the schematic MO-CCCA). The schematic itself now
+misses the margin at fast_hot (43.1 deg), so the whole-circuit benches
+simulate the extracted blocks.
 
 11. Well diodes that upset the operating point
 ----------------------------------------------
@@ -145,7 +158,7 @@ extraction replaces them.
 Releasing rst_n opens the bypass of the MO-CCCA's bias filters and moves
 its IA current by about 4 %, which has not settled 12 us later (startup
 bench, tt, release_shift_pct). The bias settles within 1.4 us of VDDA at
-90 % while reset is held. The release is listed as open.
+90 % while reset is held. Item 20 gives the cause.
 
 13. Slow decks
 --------------
@@ -160,5 +173,65 @@ since ngspice computes one for it.
 
 The startup row, met by the first circuit, read 10.20 us at slow_cold on the
 second (fresh-clone run, startup bench); tt and fast_hot settle well inside
-10 us. Which current settles late has not been analysed yet, and the row is
-listed as open.
+10 us. Item 19 gives the cause and the fix.
+
+15. Noise analysis with a save list
+-----------------------------------
+
+With a save list of node voltages ngspice ran no noise analysis at all
+("no data saved for Noise analysis"), so the dr rows gave no figure in the
+fresh-clone run. The dr bench clears the list before its two noise runs and
+saves the band-pass output alone again for the tone runs.
+
+16. Noise contributors named two ways
+-------------------------------------
+
+ngspice 45 names a kit MOSFET's entries in the noise summary with dots
+(onoise_total.m.x...) and a resistor's with underscores, and the ranking
+read only the second form, so it listed resistors alone. It now reads both,
+and its test cases carry the names as ngspice printed them in the dr bench.
+
+17. Run signature on lines that move
+------------------------------------
+
+The two top runs were compared on cp - cn and four bias lines. At
+slow_cold, with no mismatch, cp - cn's tone average differed from its
+operating point by 1.08 mV (the rectified tone), and ibd1 by 1.93 mV,
+because the constant-gm cell's start-up loop oscillated (item 19), and the
+bench failed as if the runs had drawn two mismatch samples. The signature
+now uses six bias lines and leaves cp - cn out.
+
+18. Constant-gm noise in the band-pass output
+---------------------------------------------
+
+With DOCCII 1 taking 72 % of its bias from the constant-gm cell, the dr
+bench at tt gave 57.09 dB (865.7 uV rms, row limit 58 dB), and the
+constant-gm cell's diode Mgn1 alone made 65 % of the output noise power,
+because the share reached DOCCII 1 unfiltered. A filter of two long NMOS in
+triode (about 1.4 MOhm) and a 4.1 pF MIM on the gate of the share's mirror,
+bypassed while hold is high, brought the output noise of the same deck
+from 1081 to 443 uV rms (noise runs alone, by hand, tt).
+
+19. Start-up loop of the constant-gm cell
+-----------------------------------------
+
+The startup row read 10.20 us at slow_cold because ibd1 never settled: the
+start-up pull-down Mst2 (1/1, gate on gn near 1.05 V at ss, -40 C) could
+hardly sink the pull-up Mst1, so st sat near the threshold of Mst3 and the
+loop oscillated, with ibd1 between 8.4 and 11 uA (startup bench, whole
+biquad). Mst2 is now 8/1 and holds st at 9 to 18 mV at every corner;
+settle_us reads 1.31, 1.82 and 0.84 us at tt, slow_cold and fast_hot. The
+stable point at slow_cold carries 7.73 uA in ibd1, not the 9.20 uA that
+the oscillating cell's operating point gave.
+
+20. Release disturbance that was the integrator
+-----------------------------------------------
+
+The 4 % move of the IA current after the release (item 12) was the
+trapezoidal rule's step-to-step ringing in the ammeter current, while the
+bias sink's drain current stayed the same to six digits. The startup bench
+runs with Gear integration, and release_shift_pct is judged from 100 ns
+after the release; the charge that the hold edge pushes through the pin
+capacitance in under 1 ns is printed on its own as release_edge_pct
+(2.97, 1.36 and 5.48 % at tt, slow_cold and fast_hot). The shift reads
+below 0.001 % at the three corners.

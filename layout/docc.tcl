@@ -19,15 +19,15 @@ set devices {
     MB8  p 2    0.5  1  1    ncd   pcas  nca
     MSW1 n 1    0.5  1  1    ncd   hold  nc
     ML1  p 16   2    1  4    b     ibias vdda
-    ML2  n 20   1    4  1    b     b     q
-    ML3  n 20   1    4  1    q     q     r
-    ML4  n 20   1    4  1    n1d   y     r
-    ML5  n 10   1    2  1    vdda  b     n1d
+    ML2  n 5    1    1  4    b     b     q
+    ML3  n 5    1    1  4    q     q     r
+    ML4  n 5    1    1  4    n1d   y     r
+    ML5  n 5    1    1  2    vdda  b     n1d
     ML6  n 2    8    1  4    r     nc    vss
-    ML7  p 28   0.5  4  1    a     a     q
+    ML7  p 7    0.5  1  4    a     a     q
     ML8  n 2    8    1  2    a     nc    vss
-    MX1  n 60   1    12 1    dn    b     x
-    MX2  p 140  0.5  20 1    s     a     x
+    MX1  n 5    1    1  12   dn    b     x
+    MX2  p 7    0.5  1  20   s     a     x
     MT1  p 3    1    1  2    dn    g     vdda
     MT2  p 6    0.5  1  1    g     pcas  dn
     MT3  n 2    8    1  3    g     nc    vss
@@ -38,19 +38,19 @@ set devices {
     MU4  n 2    8    1  3    s     nc    vss
     MU5  p 2    0.5  1  1    h     pcas  hf
     MZ1  p 3    1    1  2    zpa   g     vdda
-    MZ2  p 14   0.5  2  2    zp    pcas  zpa
+    MZ2  p 7    0.5  1  4    zp    pcas  zpa
     MZ3  n 7    1    1  2    zp    ncas  zpb
     MZ4  n 2    2    1  2    zpb   h     vss
     MI1  p 3    1    1  2    i1a   g     vdda
-    MI2  p 14   0.5  2  2    d1    pcas  i1a
+    MI2  p 7    0.5  1  4    d1    pcas  i1a
     MI3  n 7    1    1  2    d1    ncas  d1b
     MI4  n 2    2    1  2    d1b   d1    vss
     MJ1  n 2    2    1  2    i2b   h     vss
     MJ2  n 7    1    1  2    d2    ncas  i2b
-    MJ3  p 14   0.5  2  2    d2    pcas  d2a
+    MJ3  p 7    0.5  1  4    d2    pcas  d2a
     MJ4  p 3    1    1  2    d2a   d2    vdda
     MN1  p 3    1    1  2    zna   d2    vdda
-    MN2  p 14   0.5  2  2    zn    pcas  zna
+    MN2  p 7    0.5  1  4    zn    pcas  zna
     MN3  n 7    1    1  2    zn    ncas  znb
     MN4  n 2    2    1  2    znb   d1    vss
 }
@@ -66,6 +66,8 @@ foreach {name type width length fingers mult drain gate source} $devices {
 # body net, ni in an isolated p-well (deep N-well) on its own body net.
 # A dash is a dummy tied to the body, of the size of its inner neighbour or
 # of the device named after the dash.
+# MU2 and MT3 sit in the first vss segment, beside the mirror gates that
+# their drains set, because wiring on g and h costs phase margin in the core.
 set bands {
     {{n  vss  {- ML6 MU4 ML8 ML6 MU4 MB5 MU4 ML6 ML8 ML6 -}}}
     {{pi x    {- MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 MX2 -}}
@@ -75,19 +77,18 @@ set bands {
      {ni q    {- ML2 ML2 ML2 ML2 -}}
      {ni r    {- ML3 ML4 ML3 ML4 ML4 ML3 ML4 ML3 -}}
      {ni n1d  {- ML5 ML5 -}}}
-    {{n  vss  {- MU1 MZ4 MJ1 MJ1 MZ4 MU1 - -MI4 MI4 MN4 MN4 MI4 -}}
-     {n  vss  {MU2 -MZ3 MZ3 MI3 MJ2 MN3 MN3 MJ2 MI3 MZ3 -}}
-     {n  vss  {MT3 MT3 MT3}}}
+    {{n  vss  {- MU2 MU1 MZ4 MJ1 MJ1 MZ4 MU1 MT3 MT3 MT3 -MI4 MI4 MN4 MN4 MI4 -}}
+     {n  vss  {-MZ3 MZ3 MI3 MJ2 MN3 MN3 MJ2 MI3 MZ3 -}}}
     {{p  vdda {- MT1 MZ1 MI1 MI1 MZ1 MT1 - MT2 MU5 -MJ4 MJ4 MN1 MN1 MJ4 -}}
      {p  vdda {- MZ2 MZ2 MI2 MI2 MJ3 MJ3 MN2 MN2 MN2 MN2 MJ3 MJ3 MI2 MI2 MZ2 MZ2 - MB8 MB6}}}
     {{p  vdda {- MB1 ML1 MB1 MT4 MB1 MU3 MB1 ML1 MB1 MT4 MB2 MB4 MU3 MB1 ML1 MB1 MU3 MB1 MT4 MB1 ML1 MB1 -}}}
 }
 
-# MIM units: CB1 and CB2 (35x35 each) as four 17.5 um squares in a
+# MIM units: CB1 and CB2 (16x16 each) as four 8 um squares in a
 # common-centroid pair of rows, CF1 (45x45) as four 22.5 um squares.
 # top net, bottom net, side
-set capacitor(CB1) {b  y   17.5}
-set capacitor(CB2) {a  y   17.5}
+set capacitor(CB1) {b  y   8}
+set capacitor(CB2) {a  y   8}
 set capacitor(CF1) {nc vss 22.5}
 set cap_rows {
     {CB1 CB2 CB1 CB2 CF1 CF1}

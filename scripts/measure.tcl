@@ -341,7 +341,7 @@ proc measure::noise_contributors {path} {
         }
         if {$name eq "onoise_total"} {
             set total $value
-        } elseif {[regexp {^onoise_total_(.+)$} $name -> device]} {
+        } elseif {[regexp {^onoise_total[._](.+)$} $name -> device]} {
             dict set entries $device $value
         }
     }
@@ -351,13 +351,11 @@ proc measure::noise_contributors {path} {
     set rows {}
     dict for {device value} $entries {
         set parent 0
-        set cut [string last _ $device]
-        while {$cut > 0} {
-            if {[dict exists $entries [string range $device 0 [expr {$cut - 1}]]]} {
+        foreach cut [lreverse [regexp -all -indices -inline {[._]} $device]] {
+            if {[dict exists $entries [string range $device 0 [expr {[lindex $cut 0] - 1}]]]} {
                 set parent 1
                 break
             }
-            set cut [string last _ $device [expr {$cut - 1}]]
         }
         if {!$parent} {
             lappend rows [list $device $value [expr {100.0 * $value / $total}]]

@@ -33,12 +33,25 @@ measure::main {
     }
     measure::figure settle_us [expr {1e6 * [measure::settle_time $held $t90 0.02]}]
 
+    # The hold edge pushes charge through the capacitance of every pin for
+    # well under 1 ns. That edge current is printed as release_edge_pct and
+    # kept out of the shift, which is judged from 100 ns after the release.
+    set blank 100e-9
     set before [lrange [lindex $held end] 1 end]
     set shift 0.0
+    set edge 0.0
     foreach row $released {
+        set late [expr {[lindex $row 0] >= $release + $blank}]
         foreach value [lrange $row 1 end] reference $before {
-            set shift [expr {max($shift, 100.0 * abs($value / $reference - 1.0))}]
+            set change [expr {100.0 * abs($value / $reference - 1.0)}]
+            if {$late} {
+                set shift [expr {max($shift, $change)}]
+            } else {
+                set edge [expr {max($edge, $change)}]
+            }
         }
     }
     measure::figure release_shift_pct $shift
+    measure::figure release_edge_pct $edge
+    measure::figure release_settle_us [expr {1e6 * [measure::settle_time $released $release 0.02]}]
 }

@@ -54,7 +54,7 @@ xmh2n x2 hold vcm vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.5
 xmh2p x2 run  vcm vdda sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1  $ as xmh1p
 
 * ---------------------------------------------------------------- tap poles
-xchp  y2  vss sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1      $ 4 pF against C2, phase margin of the high-pass loop
+xchp  y2  vss sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1      $ 3 pF against C2, phase margin of the high-pass loop
 xccpt cpt vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1      $ lock-phase share of the tap pole, set in the lock table
 xccnt cnt vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1      $ as xccpt
 

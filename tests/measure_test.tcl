@@ -104,9 +104,9 @@ fails select_none {measure::selected_code [file join $cases select_none.dat] 0.8
 foreach name {noise_contrib.dat noise_contrib_reversed.dat} {
     set ranked [measure::noise_contributors [file join $cases $name]]
     check ${name}_count {[llength $ranked] == 3}
-    check ${name}_first {[lindex $ranked 0 0] eq "m.xdut.xm5" && [near [lindex $ranked 0 2] 60.0 1e-6]}
-    check ${name}_second {[lindex $ranked 1 0] eq "r.xdut.xr1" && [near [lindex $ranked 1 2] 30.0 1e-6]}
-    check ${name}_negative {[lindex $ranked 2 0] eq "m.xdut.xm12" && [near [lindex $ranked 2 2] -10.0 1e-6]}
+    check ${name}_first {[lindex $ranked 0 0] eq "m.xdut.xm5.msky130_fd_pr__nfet_g5v0d10v5" && [near [lindex $ranked 0 2] 60.0 1e-6]}
+    check ${name}_second {[lindex $ranked 1 0] eq "r.xdut.xr1.rbody" && [near [lindex $ranked 1 2] 30.0 1e-6]}
+    check ${name}_negative {[lindex $ranked 2 0] eq "m.xdut.xm12.msky130_fd_pr__pfet_g5v0d10v5" && [near [lindex $ranked 2 2] -10.0 1e-6]}
 }
 fails noise_garbled {measure::noise_contributors [file join $cases noise_contrib_garbled.dat]} "*not a number*"
 fails noise_no_total {measure::noise_contributors [file join $cases noise_contrib_no_total.dat]} "*onoise_total*"

@@ -8,7 +8,8 @@ T {----------------------------------------------
 bias.sch -- cascode bias mirrors from iref
 ----------------------------------------------} -600 -1100 0 0 0.4 0.4 {}
 T {Every output is a count of one 1 uA unit, so a replica stage is added by copying ibr2 with its own pin.
-No line is filtered here: the amplifier and the conveyors filter their own lines, so hold is not used.
+The unit lines are not filtered here: the amplifier and the conveyors filter their own lines. The
+constant-gm share is filtered on its mirror gate (gnf), and hold bypasses that filter.
 DOCCII 1 takes 72 % of its current from the constant-gm cell below, so that R_X1 follows the poly as the
 rest of R1 does and the trim step holds over the corners. DOCCII 2 and the lag replicas stay on iref alone,
 because a lower R_X2 at fast_hot costs the high-pass loop its phase margin.} -600 -700 0 0 0.2 0.2 {}
@@ -156,12 +157,13 @@ C {lab_pin.sym} 220 530 0 1 {name=l_Mst1_b lab=st}
 C {lab_pin.sym} 180 500 0 0 {name=l_Mst1_g lab=vss}
 C {lab_pin.sym} 220 500 0 1 {name=l_Mst1_s lab=vdda}
 T {0.42/20: weak pull-up, well under 1 uA} 240 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 700 0 0 {name=Mst2 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 700 0 0 {name=Mst2 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l_Mst2_t lab=st}
 C {lab_pin.sym} 220 730 0 1 {name=l_Mst2_b lab=vss}
 C {lab_pin.sym} 180 700 0 0 {name=l_Mst2_g lab=gn}
 C {lab_pin.sym} 220 700 0 1 {name=l_Mst2_s lab=vss}
-T {1/1: pulls st low once the cell conducts} 240 680 0 0 0.15 0.15 {}
+T {8/1: pulls st to a few mV once the cell conducts. At 1/1 it barely sank Mst1 at ss, -40 C,
+so st hovered near the Mst3 threshold and the start-up loop oscillated} 240 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 700 0 0 {name=Mst3 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 670 0 1 {name=l_Mst3_t lab=gp}
 C {lab_pin.sym} 520 730 0 1 {name=l_Mst3_b lab=vss}
@@ -178,6 +180,35 @@ T {2/1: cascode, same unit as the outputs} -360 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 1250 0 0 {name=Mgo_ibd1 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -380 1220 0 1 {name=l_Mgo_ibd1_t lab=kg_ibd1}
 C {lab_pin.sym} -380 1280 0 1 {name=l_Mgo_ibd1_b lab=vss}
-C {lab_pin.sym} -420 1250 0 0 {name=l_Mgo_ibd1_g lab=gn}
+C {lab_pin.sym} -420 1250 0 0 {name=l_Mgo_ibd1_g lab=gnf}
 C {lab_pin.sym} -380 1250 0 1 {name=l_Mgo_ibd1_s lab=vss}
 T {7/2: 7.6 uA at tt, 7/4 of the diode} -360 1230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 1250 0 0 {name=Mrf1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 1220 0 1 {name=l_Mrf1_t lab=gn}
+C {lab_pin.sym} -80 1280 0 1 {name=l_Mrf1_b lab=gnm}
+C {lab_pin.sym} -120 1250 0 0 {name=l_Mrf1_g lab=vdda}
+C {lab_pin.sym} -80 1250 0 1 {name=l_Mrf1_s lab=vss}
+T {0.42/20 on vdda: half of a 1 MOhm filter resistor} -40 1230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 1400 0 0 {name=Mrf2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 1370 0 1 {name=l_Mrf2_t lab=gnm}
+C {lab_pin.sym} -80 1430 0 1 {name=l_Mrf2_b lab=gnf}
+C {lab_pin.sym} -120 1400 0 0 {name=l_Mrf2_g lab=vdda}
+C {lab_pin.sym} -80 1400 0 1 {name=l_Mrf2_s lab=vss}
+T {as Mrf1} -40 1380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1250 0 0 {name=Msf L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1220 0 1 {name=l_Msf_t lab=gn}
+C {lab_pin.sym} 220 1280 0 1 {name=l_Msf_b lab=gnf}
+C {lab_pin.sym} 180 1250 0 0 {name=l_Msf_g lab=hold}
+C {lab_pin.sym} 220 1250 0 1 {name=l_Msf_s lab=vss}
+T {1/0.5: bypasses the filter while hold is high} 240 1230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1400 0 0 {name=Cgf model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 1370 0 1 {name=l_Cgf_t lab=gnf}
+C {lab_pin.sym} 200 1430 0 1 {name=l_Cgf_b lab=vss}
+T {45x45, 4.1 pF: corner near 40 kHz, so the constant-gm cell's noise
+is 25 times down at 1 MHz} 240 1380 0 0 0.15 0.15 {}
+C {capa.sym} 500 1250 0 0 {name=Cw4 m=1 value=2f}
+C {lab_pin.sym} 500 1220 0 1 {name=l_Cw4_t lab=gnm}
+C {lab_pin.sym} 500 1280 0 1 {name=l_Cw4_b lab=vss}
+C {capa.sym} 500 1400 0 0 {name=Cw5 m=1 value=3f}
+C {lab_pin.sym} 500 1370 0 1 {name=l_Cw5_t lab=gnf}
+C {lab_pin.sym} 500 1430 0 1 {name=l_Cw5_b lab=vss}

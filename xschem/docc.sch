@@ -98,33 +98,33 @@ C {lab_pin.sym} 2820 30 0 1 {name=l44 sel=true lab=b}
 C {lab_pin.sym} 2820 0 0 1 {name=l45 sel=true lab=vdda}
 T {ML1 16/2 x4
 b feed 4 uA, V_SD above b is the tightest at slow_cold} 2870 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 260 0 0 {name=ML2 L=1 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 260 0 0 {name=ML2 L=1 W=5 nf=1 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 230 0 1 {name=l46 sel=true lab=b}
 C {lab_pin.sym} 2780 260 0 0 {name=l47 sel=true lab=b}
 C {lab_pin.sym} 2820 290 0 1 {name=l48 sel=true lab=q}
 C {lab_pin.sym} 2820 260 0 1 {name=l49 sel=true lab=q}
-T {ML2 20/1 nf=4
-N3 4 uA in 4 fingers of 5 um, density of Mn, wide for V_GS near 0.9 V} 2870 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 520 0 0 {name=ML3 L=1 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {ML2 5/1 x4
+N3 4 uA in 4 units of 5 um, density of Mn, wide for V_GS near 0.9 V} 2870 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 520 0 0 {name=ML3 L=1 W=5 nf=1 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 490 0 1 {name=l50 sel=true lab=q}
 C {lab_pin.sym} 2780 520 0 0 {name=l51 sel=true lab=q}
 C {lab_pin.sym} 2820 550 0 1 {name=l52 sel=true lab=r}
 C {lab_pin.sym} 2820 520 0 1 {name=l53 sel=true lab=r}
-T {ML3 20/1 nf=4
-N2 2 uA in 4 fingers, density of N1 so q follows y} 2870 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 520 0 0 {name=ML4 L=1 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {ML3 5/1 x4
+N2 2 uA in 4 units, density of N1 so q follows y} 2870 480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 520 0 0 {name=ML4 L=1 W=5 nf=1 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3380 490 0 1 {name=l54 sel=true lab=n1d}
 C {lab_pin.sym} 3340 520 0 0 {name=l55 sel=true lab=y}
 C {lab_pin.sym} 3380 550 0 1 {name=l56 sel=true lab=r}
 C {lab_pin.sym} 3380 520 0 1 {name=l57 sel=true lab=r}
-T {ML4 20/1 nf=4
+T {ML4 5/1 x4
 N1 input follower 2 uA, body on source; 2 uA keeps its difference current accurate} 3430 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 260 0 0 {name=ML5 L=1 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 260 0 0 {name=ML5 L=1 W=5 nf=1 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3380 230 0 1 {name=l58 sel=true lab=vdda}
 C {lab_pin.sym} 3340 260 0 0 {name=l59 sel=true lab=b}
 C {lab_pin.sym} 3380 290 0 1 {name=l60 sel=true lab=n1d}
 C {lab_pin.sym} 3380 260 0 1 {name=l61 sel=true lab=n1d}
-T {ML5 10/1 nf=2
+T {ML5 5/1 x2
 N1 cascode, copies the V_DS of N2} 3430 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 780 0 0 {name=ML6 L=8 W=2 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 750 0 1 {name=l62 sel=true lab=r}
@@ -133,13 +133,13 @@ C {lab_pin.sym} 2820 810 0 1 {name=l64 sel=true lab=vss}
 C {lab_pin.sym} 2820 780 0 1 {name=l65 sel=true lab=vss}
 T {ML6 2/8 x4
 r sink 4 uA, L=8 keeps r_o without a cascode} 2870 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3920 260 0 0 {name=ML7 L=0.5 W=28 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3920 260 0 0 {name=ML7 L=0.5 W=7 nf=1 mult=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3940 230 0 1 {name=l66 sel=true lab=q}
 C {lab_pin.sym} 3900 260 0 0 {name=l67 sel=true lab=a}
 C {lab_pin.sym} 3940 290 0 1 {name=l68 sel=true lab=a}
 C {lab_pin.sym} 3940 260 0 1 {name=l69 sel=true lab=q}
-T {ML7 28/0.5 nf=4
-P2 2 uA in 4 fingers of 7 um, density of Mp, body on source} 3990 220 0 0 0.15 0.15 {}
+T {ML7 7/0.5 x4
+P2 2 uA in 4 units of 7 um, density of Mp, body on source} 3990 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3920 520 0 0 {name=ML8 L=8 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3940 490 0 1 {name=l70 sel=true lab=a}
 C {lab_pin.sym} 3900 520 0 0 {name=l71 sel=true lab=nc}
@@ -147,31 +147,31 @@ C {lab_pin.sym} 3940 550 0 1 {name=l72 sel=true lab=vss}
 C {lab_pin.sym} 3940 520 0 1 {name=l73 sel=true lab=vss}
 T {ML8 2/8 x2
 a sink 2 uA, two sink units} 3990 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 780 0 0 {name=CB1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 780 0 0 {name=CB1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3360 750 0 1 {name=l74 sel=true lab=b}
 C {lab_pin.sym} 3360 810 0 1 {name=l75 sel=true lab=y}
-T {CB1 35x35
-2.5 pF bootstrap of b on y} 3430 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 780 0 0 {name=CB2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+T {CB1 16x16
+0.5 pF bootstrap of b on y, small so R_X rises above 10 MHz} 3430 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 780 0 0 {name=CB2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3920 750 0 1 {name=l76 sel=true lab=a}
 C {lab_pin.sym} 3920 810 0 1 {name=l77 sel=true lab=y}
-T {CB2 35x35
-2.5 pF bootstrap of a on y} 3990 740 0 0 0.15 0.15 {}
+T {CB2 16x16
+0.5 pF bootstrap of a on y, as CB1} 3990 740 0 0 0.15 0.15 {}
 T {X stage} 4440 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4480 260 0 0 {name=MX1 L=1 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4480 260 0 0 {name=MX1 L=1 W=5 nf=1 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4500 230 0 1 {name=l78 sel=true lab=dn}
 C {lab_pin.sym} 4460 260 0 0 {name=l79 sel=true lab=b}
 C {lab_pin.sym} 4500 290 0 1 {name=l80 sel=true lab=x}
 C {lab_pin.sym} 4500 260 0 1 {name=l81 sel=true lab=x}
-T {MX1 60/1 nf=12
-Mn 12 uA, 12 fingers of N3, L=1 against DIBL} 4550 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4480 520 0 0 {name=MX2 L=0.5 W=140 nf=20 mult=1 ad=20.3 as=22.33 pd=145.8 ps=160.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MX1 5/1 x12
+Mn 12 uA, 12 units of N3, L=1 against DIBL} 4550 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4480 520 0 0 {name=MX2 L=0.5 W=7 nf=1 mult=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4500 490 0 1 {name=l82 sel=true lab=x}
 C {lab_pin.sym} 4460 520 0 0 {name=l83 sel=true lab=a}
 C {lab_pin.sym} 4500 550 0 1 {name=l84 sel=true lab=s}
 C {lab_pin.sym} 4500 520 0 1 {name=l85 sel=true lab=x}
-T {MX2 140/0.5 nf=20
-Mp 12 uA, 20 fingers of P2, sets R_X near 2.3 kOhm for phase margin} 4550 480 0 0 0.15 0.15 {}
+T {MX2 7/0.5 x20
+Mp 12 uA, 20 units of P2, R_X near 2.5 kOhm at tt for phase margin} 4550 480 0 0 0.15 0.15 {}
 T {Flipped followers} 5000 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5040 0 0 0 {name=MT1 L=1 W=3 nf=1 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 5060 -30 0 1 {name=l86 sel=true lab=vdda}
@@ -244,12 +244,12 @@ C {lab_pin.sym} 6180 30 0 1 {name=l124 sel=true lab=zpa}
 C {lab_pin.sym} 6180 0 0 1 {name=l125 sel=true lab=vdda}
 T {MZ1 3/1 x2
 copy of MT1, same size for unity Z+ gain} 6230 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6160 260 0 0 {name=MZ2 L=0.5 W=14 nf=2 mult=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6160 260 0 0 {name=MZ2 L=0.5 W=7 nf=1 mult=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 6180 230 0 1 {name=l126 sel=true lab=zpa}
 C {lab_pin.sym} 6140 260 0 0 {name=l127 sel=true lab=pcas}
 C {lab_pin.sym} 6180 290 0 1 {name=l128 sel=true lab=zp}
 C {lab_pin.sym} 6180 260 0 1 {name=l129 sel=true lab=vdda}
-T {MZ2 14/0.5 nf=2 x2
+T {MZ2 7/0.5 x4
 cascode at the MT2 density, so MZ1 sits at the V_SD of MT1} 6230 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6160 520 0 0 {name=MZ3 L=1 W=7 nf=1 mult=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 6180 490 0 1 {name=l130 sel=true lab=zp}
@@ -273,12 +273,12 @@ C {lab_pin.sym} 6740 30 0 1 {name=l140 sel=true lab=i1a}
 C {lab_pin.sym} 6740 0 0 1 {name=l141 sel=true lab=vdda}
 T {MI1 3/1 x2
 full-scale copy of MT1, no scaled branch in the Z- path} 6790 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6720 260 0 0 {name=MI2 L=0.5 W=14 nf=2 mult=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6720 260 0 0 {name=MI2 L=0.5 W=7 nf=1 mult=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 6740 230 0 1 {name=l142 sel=true lab=i1a}
 C {lab_pin.sym} 6700 260 0 0 {name=l143 sel=true lab=pcas}
 C {lab_pin.sym} 6740 290 0 1 {name=l144 sel=true lab=d1}
 C {lab_pin.sym} 6740 260 0 1 {name=l145 sel=true lab=vdda}
-T {MI2 14/0.5 nf=2 x2
+T {MI2 7/0.5 x4
 cascode, as MZ2} 6790 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6720 520 0 0 {name=MI3 L=1 W=7 nf=1 mult=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 6740 490 0 1 {name=l146 sel=true lab=d1}
@@ -308,12 +308,12 @@ C {lab_pin.sym} 7300 550 0 1 {name=l160 sel=true lab=i2b}
 C {lab_pin.sym} 7300 520 0 1 {name=l161 sel=true lab=vss}
 T {MJ2 7/1 x2
 cascode, as MZ3} 7350 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7280 260 0 0 {name=MJ3 L=0.5 W=14 nf=2 mult=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7280 260 0 0 {name=MJ3 L=0.5 W=7 nf=1 mult=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 7300 230 0 1 {name=l162 sel=true lab=d2a}
 C {lab_pin.sym} 7260 260 0 0 {name=l163 sel=true lab=pcas}
 C {lab_pin.sym} 7300 290 0 1 {name=l164 sel=true lab=d2}
 C {lab_pin.sym} 7300 260 0 1 {name=l165 sel=true lab=vdda}
-T {MJ3 14/0.5 nf=2 x2
+T {MJ3 7/0.5 x4
 cascode of the diode, puts MJ4 at the V_SD of MN1} 7350 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7280 0 0 0 {name=MJ4 L=1 W=3 nf=1 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 7300 -30 0 1 {name=l166 sel=true lab=vdda}
@@ -330,12 +330,12 @@ C {lab_pin.sym} 7860 30 0 1 {name=l172 sel=true lab=zna}
 C {lab_pin.sym} 7860 0 0 1 {name=l173 sel=true lab=vdda}
 T {MN1 3/1 x2
 copy of MJ4, pushing half of zn} 7910 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7840 260 0 0 {name=MN2 L=0.5 W=14 nf=2 mult=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7840 260 0 0 {name=MN2 L=0.5 W=7 nf=1 mult=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 7860 230 0 1 {name=l174 sel=true lab=zna}
 C {lab_pin.sym} 7820 260 0 0 {name=l175 sel=true lab=pcas}
 C {lab_pin.sym} 7860 290 0 1 {name=l176 sel=true lab=zn}
 C {lab_pin.sym} 7860 260 0 1 {name=l177 sel=true lab=vdda}
-T {MN2 14/0.5 nf=2 x2
+T {MN2 7/0.5 x4
 cascode, as MZ2} 7910 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7840 520 0 0 {name=MN3 L=1 W=7 nf=1 mult=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 7860 490 0 1 {name=l178 sel=true lab=zn}

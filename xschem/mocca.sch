@@ -27,8 +27,7 @@ T {The replicas D1r/X1r and Pfr/Y1r compare K with IB/IA and move the wells of X
 T {Y1, Po5 (vbyf) by a few mV. The slope d ln K / d ln (IB/IA) is about 0.3, not 1: the main pair} -560 -530 0 0 0.2 0.2 {}
 T {runs in moderate inversion for speed, the replicas in weak inversion.} -560 -500 0 0 0.2 0.2 {}
 T {Every RC filter is bypassed while hold is high, so the lines start at their final value.} -560 -470 0 0 0.2 0.2 {}
-T {Well capacitances are fixed capacitors at the nominal bias, from the kit's pw/dnw and dnw/sub} -560 -440 0 0 0.2 0.2 {}
-T {junction parameters: the kit's well diode models stall the ngspice operating point.} -560 -410 0 0 0.2 0.2 {}
+T {Wire and well capacitances come from the layout extraction, not from the schematic.} -560 -440 0 0 0.2 0.2 {}
 T {Bias receivers and filters
 --------------------------} -40 -410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=Phi L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -649,96 +648,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 -300 0 0 {name=Cr model=cap_mim_m3_1 W=39
 C {lab_pin.sym} 6600 -330 0 1 {name=l387 lab=r}
 C {lab_pin.sym} 6600 -270 0 1 {name=l388 lab=vss}
 T {39x39: 3 pF, holds r still above 1 MHz} 6640 -320 0 0 0.15 0.15 {}
-C {capa.sym} 6600 -130 0 0 {name=Cwin m=1 value=35f}
-C {lab_pin.sym} 6600 -160 0 1 {name=l389 lab=in}
-C {lab_pin.sym} 6600 -100 0 1 {name=l390 lab=vdda}
-T {p-well in to deep N-well, 99 um2, 40 um} 6640 -150 0 0 0.15 0.15 {}
-C {capa.sym} 6600 40 0 0 {name=Cwq m=1 value=23f}
-C {lab_pin.sym} 6600 10 0 1 {name=l391 lab=q}
-C {lab_pin.sym} 6600 70 0 1 {name=l392 lab=vdda}
-T {p-well q to deep N-well, 61 um2, 31 um} 6640 20 0 0 0.15 0.15 {}
-C {capa.sym} 6600 210 0 0 {name=Cwr m=1 value=92f}
-C {lab_pin.sym} 6600 180 0 1 {name=l393 lab=r}
-C {lab_pin.sym} 6600 240 0 1 {name=l394 lab=vdda}
-T {p-well r to deep N-well, 332 um2, 73 um} 6640 190 0 0 0.15 0.15 {}
-C {capa.sym} 6600 380 0 0 {name=Cwgp m=1 value=47f}
-C {lab_pin.sym} 6600 350 0 1 {name=l395 lab=gp}
-C {lab_pin.sym} 6600 410 0 1 {name=l396 lab=vdda}
-T {p-well gp to deep N-well, 132 um2, 46 um} 6640 360 0 0 0.15 0.15 {}
-C {capa.sym} 6600 550 0 0 {name=Cwx m=1 value=40f}
-C {lab_pin.sym} 6600 520 0 1 {name=l397 lab=vbx}
-C {lab_pin.sym} 6600 580 0 1 {name=l398 lab=vdda}
-T {p-well vbx to deep N-well, 144 um2, 48 um} 6640 530 0 0 0.15 0.15 {}
-C {capa.sym} 6600 720 0 0 {name=Cwxf m=1 value=65f}
-C {lab_pin.sym} 6600 690 0 1 {name=l399 lab=vbxf}
-C {lab_pin.sym} 6600 750 0 1 {name=l400 lab=vdda}
-T {p-well vbxf to deep N-well, 248 um2, 63 um} 6640 700 0 0 0.15 0.15 {}
-C {capa.sym} 6600 890 0 0 {name=Cdnw m=1 value=116f}
-C {lab_pin.sym} 6600 860 0 1 {name=l401 lab=vdda}
-C {lab_pin.sym} 6600 920 0 1 {name=l402 lab=vss}
-T {deep N-wells to substrate, 1526 um2} 6640 870 0 0 0.15 0.15 {}
-C {capa.sym} 6600 1060 0 0 {name=Cny m=1 value=26f}
-C {lab_pin.sym} 6600 1030 0 1 {name=l403 lab=vby}
-C {lab_pin.sym} 6600 1090 0 1 {name=l404 lab=vss}
-T {n-well vby to substrate, 144 um2} 6640 1040 0 0 0.15 0.15 {}
-C {capa.sym} 6600 1230 0 0 {name=Cnyf m=1 value=36f}
-C {lab_pin.sym} 6600 1200 0 1 {name=l405 lab=vbyf}
-C {lab_pin.sym} 6600 1260 0 1 {name=l406 lab=vss}
-T {n-well vbyf to substrate, 248 um2} 6640 1210 0 0 0.15 0.15 {}
-C {capa.sym} -560 2600 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} -560 2570 0 1 {name=l407 lab=g1}
-C {lab_pin.sym} -560 2630 0 1 {name=l408 lab=vss}
-C {capa.sym} -440 2600 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} -440 2570 0 1 {name=l409 lab=gp}
-C {lab_pin.sym} -440 2630 0 1 {name=l410 lab=vss}
-C {capa.sym} -320 2600 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} -320 2570 0 1 {name=l411 lab=gpp}
-C {lab_pin.sym} -320 2630 0 1 {name=l412 lab=vss}
-C {capa.sym} -200 2600 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} -200 2570 0 1 {name=l413 lab=gnn}
-C {lab_pin.sym} -200 2630 0 1 {name=l414 lab=vss}
-C {capa.sym} -80 2600 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} -80 2570 0 1 {name=l415 lab=dn}
-C {lab_pin.sym} -80 2630 0 1 {name=l416 lab=vss}
-C {capa.sym} 40 2600 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 40 2570 0 1 {name=l417 lab=b}
-C {lab_pin.sym} 40 2630 0 1 {name=l418 lab=vss}
-C {capa.sym} 160 2600 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 160 2570 0 1 {name=l419 lab=a}
-C {lab_pin.sym} 160 2630 0 1 {name=l420 lab=vss}
-C {capa.sym} 280 2600 0 0 {name=Cw8 m=1 value=5f}
-C {lab_pin.sym} 280 2570 0 1 {name=l421 lab=q}
-C {lab_pin.sym} 280 2630 0 1 {name=l422 lab=vss}
-C {capa.sym} 400 2600 0 0 {name=Cw9 m=1 value=5f}
-C {lab_pin.sym} 400 2570 0 1 {name=l423 lab=r}
-C {lab_pin.sym} 400 2630 0 1 {name=l424 lab=vss}
-C {capa.sym} 520 2600 0 0 {name=Cw10 m=1 value=5f}
-C {lab_pin.sym} 520 2570 0 1 {name=l425 lab=nref}
-C {lab_pin.sym} 520 2630 0 1 {name=l426 lab=vss}
-C {capa.sym} 640 2600 0 0 {name=Cw11 m=1 value=5f}
-C {lab_pin.sym} 640 2570 0 1 {name=l427 lab=vcn}
-C {lab_pin.sym} 640 2630 0 1 {name=l428 lab=vss}
-C {capa.sym} 760 2600 0 0 {name=Cw12 m=1 value=5f}
-C {lab_pin.sym} 760 2570 0 1 {name=l429 lab=vcp}
-C {lab_pin.sym} 760 2630 0 1 {name=l430 lab=vss}
-C {capa.sym} 880 2600 0 0 {name=Cw13 m=1 value=5f}
-C {lab_pin.sym} 880 2570 0 1 {name=l431 lab=iaf}
-C {lab_pin.sym} 880 2630 0 1 {name=l432 lab=vss}
-C {capa.sym} 1000 2600 0 0 {name=Cw14 m=1 value=5f}
-C {lab_pin.sym} 1000 2570 0 1 {name=l433 lab=vbx}
-C {lab_pin.sym} 1000 2630 0 1 {name=l434 lab=vss}
-C {capa.sym} 1120 2600 0 0 {name=Cw15 m=1 value=5f}
-C {lab_pin.sym} 1120 2570 0 1 {name=l435 lab=vby}
-C {lab_pin.sym} 1120 2630 0 1 {name=l436 lab=vss}
-C {capa.sym} 1240 2600 0 0 {name=Cw16 m=1 value=5f}
-C {lab_pin.sym} 1240 2570 0 1 {name=l437 lab=vbxf}
-C {lab_pin.sym} 1240 2630 0 1 {name=l438 lab=vss}
-C {capa.sym} 1360 2600 0 0 {name=Cw17 m=1 value=5f}
-C {lab_pin.sym} 1360 2570 0 1 {name=l439 lab=vbyf}
-C {lab_pin.sym} 1360 2630 0 1 {name=l440 lab=vss}
-C {capa.sym} 1480 2600 0 0 {name=Cw18 m=1 value=5f}
-C {lab_pin.sym} 1480 2570 0 1 {name=l441 lab=xr}
-C {lab_pin.sym} 1480 2630 0 1 {name=l442 lab=vss}
-C {capa.sym} 1600 2600 0 0 {name=Cw19 m=1 value=5f}
-C {lab_pin.sym} 1600 2570 0 1 {name=l443 lab=yr}
-C {lab_pin.sym} 1600 2630 0 1 {name=l444 lab=vss}

@@ -186,16 +186,18 @@ proc write_lines {name lines} {
     puts $channel [join $lines "\n"]
     close $channel
 }
+# ngspice 45 names a kit MOSFET's entries with dots and a resistor's with
+# underscores, as it printed them in the dr bench
 set summary {
     {inoise_total 4.0e-16}
     {onoise_total 1.0e-8}
-    {onoise_total_m.xdut.xm5 6.0e-9}
-    {onoise_total_m.xdut.xm5_id 1.0e-9}
-    {onoise_total_m.xdut.xm5_1overf 5.0e-9}
-    {onoise_total_r.xdut.xr1 3.0e-9}
-    {onoise_total_r.xdut.xr1_thermal 3.0e-9}
-    {onoise_total_m.xdut.xm12 -1.0e-9}
-    {onoise_total_m.xdut.xm12_id -1.0e-9}
+    {onoise_total.m.xdut.xm5.msky130_fd_pr__nfet_g5v0d10v5 6.0e-9}
+    {onoise_total.m.xdut.xm5.msky130_fd_pr__nfet_g5v0d10v5.id 1.0e-9}
+    {onoise_total.m.xdut.xm5.msky130_fd_pr__nfet_g5v0d10v5.1overf 5.0e-9}
+    {onoise_total_r.xdut.xr1.rbody 3.0e-9}
+    {onoise_total_r.xdut.xr1.rbody_thermal 3.0e-9}
+    {onoise_total.m.xdut.xm12.msky130_fd_pr__pfet_g5v0d10v5 -1.0e-9}
+    {onoise_total.m.xdut.xm12.msky130_fd_pr__pfet_g5v0d10v5.id -1.0e-9}
 }
 write_lines noise_contrib.dat [lmap entry $summary {format "%s = %.6e" {*}$entry}]
 write_lines noise_contrib_reversed.dat [lmap entry [lreverse $summary] {format "%s = %.6e" {*}$entry}]
