@@ -297,7 +297,7 @@ schematic unless they name the extracted DOCCII.
    * - V12
      - The two top runs were matched on cp - cn alone.
      - minor
-     - Six bias lines (ibd1, ibd2, ia, ib, ibr1, ibr2) are compared against vcm; the bench fails when one differs by more than 0.1 mV (signature_mv). cp - cn is not compared, because its tone average holds the rectified tone (1.08 mV off its operating point at slow_cold with no mismatch).
+     - Six bias lines (ibd1, ibd2, ia, ib, ibr1, ibr2) are compared against vcm; the bench fails when one differs by more than 0.3 mV (signature_mv), against about 1 mV between two draws and 0.17 mV between the two runs of one draw (ia, slow_cold). cp - cn is not compared, because its tone average holds the rectified tone (1.08 mV off its operating point at slow_cold with no mismatch).
      - top bench; tests signature_*
    * - S1
      - The sampling capacitor's load on cp changes between the two instants.

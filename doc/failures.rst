@@ -235,3 +235,63 @@ after the release; the charge that the hold edge pushes through the pin
 capacitance in under 1 ns is printed on its own as release_edge_pct
 (2.97, 1.36 and 5.48 % at tt, slow_cold and fast_hot). The shift reads
 below 0.001 % at the three corners.
+
+21. Lock aimed above the tone
+-----------------------------
+
+The top bench at slow_cold ended at code 1 (about 1060 kHz). A lock bench
+at a fixed code, with the logic's sample and strobe timing through the
+real comparator, put the judgement's flip at +2.1, +3.5 and +1.8 % above
+the tone at tt, slow_cold and fast_hot, against about -0.9 % intended.
+The tap MIMs xccpt and xccnt had been sized from the stand-in lock table,
+and the 1/0.5 sampling switches of the comparator (4.5 kOhm at tt, 6.4 kOhm
+at slow_cold) made the sampling instant early behind the 1 pF capacitors.
+With 4/0.5 switches and 32 um tap MIMs the flip lies at -0.80, -0.34 and
+-0.86 % (lock bench, schematic cells, 4 pF tap pole).
+
+22. Core saturated after the release
+------------------------------------
+
+The same top bench at slow_cold still ended at code 3 (1044 kHz) with the
+lock mended: after rst_n rises at 5.39 us, x2 ramps to about 2.19 V and n1
+falls to vss near 10 us, and the core only recovers between 24 and 35 us,
+so the first trials are judged on a saturated filter (reset bench at a
+fixed code, schematic cells). With the search's first trial delayed by 18
+more periods the run ended at code 5 (1006.8 kHz), but the calibration
+then takes 46.75 us against the 48 us limit, so that is not taken. The
+cause is not found yet; a release 6 us later (11.4 us) gave the same code 3
+(top bench, slow_cold, extracted blocks), so it is not the bias settling.
+With both blocks extracted the top bench ends at code 16 (955.0 kHz) at tt
+and code 0 at slow_cold, and tap MIMs of 35 and 38 um give the same code
+at tt. f0_cal_typical and f0_cal stay in the pending list.
+
+23. Trim range after the extraction
+-----------------------------------
+
+With both blocks extracted, R_X1 is higher than the trim law assumed
+(r_x 2260 Ohm) and the fixed share of R1 reads about 40 %. The largest step
+fell to 1.731 and 1.711 % at slow_cold and fast_hot, but the down span at
+fast_hot reads -24.98 % (limit -25 %), and code 0 reaches only 1021.7 kHz
+at slow_cold (trim bench, extracted blocks). The law was also tried at a
+ratio of 1.01830 before the extraction: step 1.793 % at slow_cold, down
+span -24.991 % at fast_hot. The law must be set again on the extracted
+R_X.
+
+24. Phase margin lost to the drawn MO-CCCA
+------------------------------------------
+
+With the MO-CCCA's extracted netlist in place of its schematic, the phase
+margin at code 31 fell from 54.6 to 16.1 deg at fast_hot (stab bench).
+Deleting the extracted capacitors of one net group at a time showed the
+signal nodes of the input regulation loop and the class-AB mirrors (in, q,
+a, b, dn, gp, g1, gpp, gnn) as the cause: with theirs removed the margin
+read 60.2 deg, while the large capacitances of the bias and filter nets
+(each already carrying a MIM) did not matter. Their loads are mostly the
+wells of source-tied bodies and long trunks. Moving the input core and the
+gp sinks next to D1, X1 and Nf cut q from 153 to 127 fF and g1 from 90 to
+68 fF, and the margin at code 31 rose to 25.5, 35.4 and 44.3 deg at
+fast_hot, tt and slow_cold (stab bench by hand, extracted blocks), still
+short of 45 deg. The remaining loads come from the body wells, so a device
+or compensation change in the MO-CCCA is needed (for example tying the
+bodies of N3, P2 and Nf to the rails, or a faster regulation loop); the
+stability row stays in the pending list.

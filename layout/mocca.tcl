@@ -208,18 +208,26 @@ foreach {name type length fingers mult drain gate source} $devices {
 # A dash is a dummy tied to the body, of the size of its inner neighbour or
 # of the device named after the dash. The long sinks on nref and the ia and
 # ib sources fill two rows each, interleaved around their reference units.
+# The input core (Ns, N3, P2, Pqc, Pc, Nsa, Mn, Mp) shares the third band
+# with D1 and X1 to keep q, a, b, in and g1 short, because their wiring
+# capacitance sets the phase margin of the filter loop.
 set bands {
-    {{n  vss  {- Nsr Ngp Nsr Nsa Nsr Nsr Ngp Nr Nb Nra Ngp Nsr Nsr Nly Nsr Nsr -}}
-     {n  vss  {- Nsrc Ngpc Nsrc Nsrc Nrc Nbc Nrac Nsrc Ngpc Nsrc Nsrc Ngpc Nsrc Nsrc -}}}
-    {{n  vss  {- Nsr Nsr Nly Nsr Nsr Ngp Nvp Nrb Nr Ngp Nsr Nsr Nsa Nsr Ngp Nsr -}}
-     {n  vss  {- Nsrc Ngpc Nsrc Nsrc Nrc Nvpc Nrbc Nsrc Ngpc Nsrc Nsrc Ngpc Nsrc Nsrc -}}}
+    {{n  vss  {- Nsr Nsr Nsr Nsr Nr Nb Nra Nsr Nsr Nly Nsr Nsr -}}
+     {n  vss  {- Nsrc Nsrc Nsrc Nrc Nbc Nrac Nsrc Nsrc Nsrc Nsrc Nsrc -}}}
+    {{n  vss  {- Nsr Nsr Nly Nsr Nsr Nvp Nrb Nr Nsr Nsr Nsr Nsr -}}
+     {n  vss  {- Nsrc Nsrc Nsrc Nrc Nvpc Nrbc Nsrc Nsrc Nsrc Nsrc Nsrc -}}}
     {{ni r    {- Ns Ns N2 Ns Ns Ns N1 Ns Ns Ns N2 Ns Ns -}}
-     {ni in   {- Mn Mn -}}
      {ni q    {- N3 -}}
-     {ni gp   {- Nf Nf Nf Nf -}}
-     {ni vbx  {- X1r X1r X1r X1r X1r -}}
+     {pi q    {- P2 P2 -}}
+     {p  vdda {- Pqc Pqc Pc Pc -}}
+     {n  vss  {- Nsa Nsa -}}
+     {ni in   {- Mn Mn -}}
+     {pi in   {- Mp Mp Mp Mp -}}
      {n  vss  {- D1r D1 D1r D1 D1r D1 -}}
-     {ni vbxf {- X1 No5 No5 X1 X1 No5 No5 X1 X1 No5 -}}}
+     {ni vbxf {- X1 No5 No5 X1 X1 No5 No5 X1 X1 No5 -}}
+     {ni gp   {- Nf Nf Nf Nf -}}
+     {n  vss  {- Ngpc Ngp Ngpc Ngp Ngpc Ngp Ngp Ngpc Ngp Ngpc Ngp Ngpc -}}
+     {ni vbx  {- X1r X1r X1r X1r X1r -}}}
     {{n  vss  {Nvn Nsu Nbx Sfx Sfn Nhi}}
      {p  vdda {- Y1c Y1c Y1c Y1c Y1c -}}
      {n  vss  {- No1 No3 Dn No4 No2 -}}
@@ -228,14 +236,12 @@ set bands {
      {p  vdda {- Po1 Po3 Pp Po4 Po2 -}}
      {n  vss  {- X1c X1c D1c D1c D1c D1rc D1rc D1rc X1c X1c X1c -}}
      {p  vdda {Pvp Phi Sfa Sfy Pby}}}
-    {{pi in   {- Mp Mp Mp Mp -}}
-     {pi q    {- P2 P2 -}}
-     {p  vdda {- Pf Pfr Pf Pfr Pf Pfr -}}
+    {{p  vdda {- Pf Pfr Pf Pfr Pf Pfr -}}
      {pi vbyf {- Y1 Po5 Po5 Y1 Y1 Po5 Po5 Y1 Y1 Po5 -}}
      {pi vby  {- Y1r Y1r Y1r Y1r Y1r -}}
-     {p  vdda {- Pac Pac Pbc Pbc Pnrc Pnrc Pnbc Pvnc Prac Prbc - Pqc Pqc -}}}
-    {{p  vdda {- Pq Pq Pnr Pq Pc Pq Pa Pra Pb Pq Plx Pq Pnb Pq Pq -}}}
-    {{p  vdda {- Pq Pvn Pq Plx Pq Pb Prb Pa Pq Pc Pq Pnr Pq Pq -}}}
+     {p  vdda {- Pac Pac Pbc Pbc Pnrc Pnrc Pnbc Pvnc Prac Prbc -}}}
+    {{p  vdda {- Pq Pq Pnr Pq Pq Pa Pra Pb Pq Plx Pq Pnb Pq Pq -}}}
+    {{p  vdda {- Pq Pvn Pq Plx Pq Pb Prb Pa Pq Pq Pnr Pq Pq -}}}
 }
 
 # MIM units: the 35x35 filter capacitors as four 17.5 um squares and Cr

@@ -13,11 +13,12 @@ source [file join [file dirname [info script]] deck.tcl]
 
 # Bias lines, against vcm, that both decks print as signature_LINE in mV.
 # They carry no tone, so their average over the tone equals their operating
-# point to a few uV, while two mismatch draws move them by about 1 mV.
-# cp - cn is left out: its tone average holds the rectified part of the
-# tone, 1.08 mV off its operating point at slow_cold with no mismatch.
+# point to within 0.17 mV (ia at slow_cold), while two mismatch draws move
+# them by about 1 mV. cp - cn is left out: its tone average holds the
+# rectified part of the tone, 1.08 mV off its operating point at slow_cold
+# with no mismatch.
 set signature_lines     {ibd1 ibd2 ia ib ibr1 ibr2}
-set line_tolerance      0.1
+set line_tolerance      0.3
 
 proc echoed {text name} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {

@@ -214,30 +214,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -680 -260 0 0 {name=Cdn model=cap_mim_m3_1 W=2
 C {lab_pin.sym} -680 -290 0 1 {name=lf7 lab=dn}
 C {lab_pin.sym} -680 -230 0 1 {name=lf8 lab=inn}
 T {22x22: dummy, as Cdp} -640 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1540 -80 0 0 {name=M26 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1540 -80 0 0 {name=M26 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -1520 -110 0 1 {name=lf9 lab=ap}
 C {lab_pin.sym} -1560 -80 0 0 {name=lf10 lab=sample}
 C {lab_pin.sym} -1520 -50 0 1 {name=lf11 lab=vcm}
 C {lab_pin.sym} -1520 -80 0 1 {name=lf12 lab=vcm}
-T {1/0.5, body at vcm: on at ss, -40 C, 3.0 V} -1480 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1260 -80 0 0 {name=M27 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {4/0.5, body at vcm: 1.6 kOhm at ss, -40 C, 3.0 V, so 1.6 ns with Csp} -1480 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1260 -80 0 0 {name=M27 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -1240 -110 0 1 {name=lf13 lab=an}
 C {lab_pin.sym} -1280 -80 0 0 {name=lf14 lab=sample}
 C {lab_pin.sym} -1240 -50 0 1 {name=lf15 lab=vcm}
 C {lab_pin.sym} -1240 -80 0 1 {name=lf16 lab=vcm}
-T {1/0.5: reset switch, as M26} -1200 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -980 -80 0 0 {name=M28 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {4/0.5: reset switch, as M26} -1200 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -980 -80 0 0 {name=M28 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -960 -110 0 1 {name=lf17 lab=dp}
 C {lab_pin.sym} -1000 -80 0 0 {name=lf18 lab=sampleb}
 C {lab_pin.sym} -960 -50 0 1 {name=lf19 lab=vcm}
 C {lab_pin.sym} -960 -80 0 1 {name=lf20 lab=vcm}
-T {1/0.5: dummy switch, as M26} -920 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -700 -80 0 0 {name=M29 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {4/0.5: dummy switch, as M26} -920 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -700 -80 0 0 {name=M29 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -680 -110 0 1 {name=lf21 lab=dn}
 C {lab_pin.sym} -720 -80 0 0 {name=lf22 lab=sampleb}
 C {lab_pin.sym} -680 -50 0 1 {name=lf23 lab=vcm}
 C {lab_pin.sym} -680 -80 0 1 {name=lf24 lab=vcm}
-T {1/0.5: dummy switch, as M26} -640 -70 0 0 0.15 0.15 {}
+T {4/0.5: dummy switch, as M26} -640 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -980 80 0 0 {name=M30 L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -960 50 0 1 {name=lf25 lab=vdda}
 C {lab_pin.sym} -1000 80 0 0 {name=lf26 lab=dp}

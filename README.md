@@ -14,7 +14,7 @@ The signal path and the calibration loop are shown below.
               │                           └─ o5 ──► cn ── load string ─ tap cnt ── MIM ── lag replica ─ cnl ─┤
               │                                        sampling caps reset to vcm, dummies ─ StrongARM ─ latch ─ decision
               ├◄─ Z- ─ DOCCII 1 (Y = n1, X ── R1 string ── tap gate ── vcm) ─ Z+ ──► lp ── 20k ──► ADC
-              └◄─ Z- ─ DOCCII 2 (Y = R2 tap || 4p, X ── C2 ── vss)        ─ Z+ ──► hp ── 20k ──► ADC
+              └◄─ Z- ─ DOCCII 2 (Y = R2 tap || 3p, X ── C2 ── vss)        ─ Z+ ──► hp ── 20k ──► ADC
  clk, rst_n, tone_sync ──► cal_search (VDDD) ── one-hot code ──► 32 level shifters ──► all four strings
                                ├─ sample ──► level shifter ──► reset switches and dummies
                                └─ strobe ──► level shifter ──► StrongARM
@@ -23,22 +23,24 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The second circuit is built and its DOCCII is drawn. The whole sign-off run on a fresh clone of this landing's first commit (signoff 1.6c) ended SIGNOFF FAIL before the landing, because the top bench and the dr bench ran past their time limits under load and a planted fault no longer applied; both were mended in this landing, but the whole run was not repeated. The figures below name their source. All whole-circuit figures come from the schematic, with the DOCCII's schematic; its extracted netlist is simulated only by its own configuration.
+The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-circuit bench simulates the two blocks' extracted netlists (Magic, capacitance only); the bias, the lag replicas, the trim strings, the level shifters and the comparator are simulated from their schematics. The headroom row probes the conveyors' and the amplifier's devices in their schematics, because the extraction renumbers them. The figures below were run by hand with `signoff sim` on this landing's netlists, one bench at one corner; the whole sign-off run is the fresh-clone run of CI.
 
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| f0 after calibration (kHz) | 970 to 1030 | 1006.5 (code 14) | not run | not run | top bench by hand |
-| calibration time (us) | at most 48 | 28.75 | | | top bench by hand |
-| band-pass THD, 10 uA at 1 MHz (dBc) | at most -40 | -62.2 | | | top bench by hand |
-| VDDA current from the transient (uA) | at most 400 at tt | 347.8 | | | top bench by hand |
-| untrimmed band-pass Q | 0.88 to 1.12 | met | met | met (0.884 by hand) | fresh-clone run, ac bench |
-| largest f0 step (%) | at most 1.8 | | 1.813 (missed) | | fresh-clone run, trim bench (1.730 to 1.813) |
-| trim spans (%) | at least +25 and at most -25 | met | met | met | fresh-clone run, trim bench |
-| phase margin, codes 0, 14, 31 (deg) | at least 45 | met | met | met (47.0 by hand) | fresh-clone run, stab bench |
-| bias settling after VDDA at 90 % (us) | at most 10 | met | 10.20 (missed) | met | fresh-clone run, startup bench (0.89 to 10.20) |
-| dynamic range (dB) | at least 58 | not measured | | | dr bench ran past its limit |
+| untrimmed band-pass Q | 0.88 to 1.12 | 1.020 | 1.053 | 0.933 | ac bench (fast_hot by signoff sim; tt and slow_cold by hand with the MO-CCCA's schematic) |
+| largest f0 step (%) | at most 1.8 | | 1.731 | 1.711 | trim bench |
+| trim spans (%) | at least +25 and at most -25 | | +26.44 / -25.13 | +26.60 / -24.98 (missed) | trim bench |
+| dynamic range (dB) | at least 58 | 65.6 (313.7 uV rms) | | | dr bench |
+| bias settling after VDDA at 90 % (us) | at most 10 | 1.31 | 1.98 | 0.84 | startup bench (tt and fast_hot before the noise filter) |
+| phase margin, codes 0, 14, 31 (deg) | at least 45 | code 31: 35.4 (missed) | code 31: 44.3 (missed) | 57.9 / 43.5 / 25.5 (missed) | stab bench by hand |
+| f0 after calibration (kHz) | 970 to 1030 | 955.0, code 16 (missed) | code 0 (missed) | | top bench |
+| calibration time (us) | at most 48 | 28.75 | 28.75 | | top bench |
+| band-pass THD, 10 uA at 1 MHz (dBc) | at most -40 | -60.0 | | | top bench |
+| VDDA current from the transient (uA) | at most 400 at tt | 356.3 | | | top bench |
 
-Under mismatch, untrimmed Q over 30 samples and the comparator's offset sigma over 30 samples were met in the fresh-clone run. The calibration under mismatch was not measured there (the top bench ran past its limit); one sample by hand with a 126 mV cp - cn offset calibrated to 1016.75 kHz. The drawn DOCCII passes its own configuration (SIGNOFF PASS on signoff/docc.toml, run by hand): zero DRC errors, an LVS match, and a gain error of 2.56 %, 2.29 % and 2.82 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %). The MO-CCCA is not drawn yet (gain spread 0.80 % at worst on the schematic). Every open item is in `signoff/pending`.
+The phase margin at fast_hot and code 31 falls from 54.6 to 25.5 deg when the MO-CCCA's extracted netlist replaces its schematic, and the calibration judges its first trials while the core is still saturated after the release (failures note, items 22 and 24). Both rows, the trim span at fast_hot and every part not built yet are listed in `signoff/pending`. The drawn DOCCII passes its own configuration with a gain error of 2.48, 2.22 and 2.73 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %), and the drawn MO-CCCA passes its own with a gain spread of 0.76, 0.67 and 0.84 % (limit 2 %); both have zero DRC errors and an LVS match.
+
+The MCU must hold rst_n low for at least 3.6 us after VDDA reaches 90 %, as the top bench does; the bias settles within 2.0 us of that point at every corner (startup bench).
 
 f0 is the frequency of the band-pass magnitude peak at the bp pin, with the ADC's sampling load (2 pF behind 1 kOhm) on bp, lp and hp.
 
