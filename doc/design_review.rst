@@ -357,4 +357,34 @@ judged by f0_cal at every corner.
      - 968.6
      - +0.47
 
-The crossings are not run yet for this table.
+A lock bench on the final network (lag cells, 32 um tap MIMs, 4/0.5
+sampling switches, 4 pF tap pole, schematic cells) holds the core at a
+fixed code from its operating point, drives the tone and the logic's sample
+and strobe timing through the real comparator, and finds the tone frequency
+where the judgement flips. The table below gives that flip against the
+tone; a negative error ends the search at or just above 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - flip (kHz)
+     - lock error (%)
+     - search ends at
+   * - tt
+     - 992.0
+     - -0.80
+     - code 15, 1006.0 kHz
+   * - slow_cold
+     - 996.6
+     - -0.34
+     - code 5, 1006.8 kHz
+   * - fast_hot
+     - 991.4
+     - -0.86
+     - code 28, 1001.8 kHz
+
+The whole top bench does not reach these codes yet, because the core
+saturates after the release (failures note, item 22). The lock bench was
+run before the tap pole went to 3 pF and before the blocks were extracted,
+and the crossings are not run yet for this table.
