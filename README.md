@@ -28,18 +28,18 @@ The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-c
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | untrimmed band-pass Q | 0.88 to 1.12 | 1.025 (0.989 to 1.069 over 30 mismatch samples) | 1.079 | 0.933 | fresh-clone run, ac bench |
-| largest f0 step (%) | at most 1.8 | | 1.731 | 1.711 | trim bench |
-| trim spans (%) | at least +25 and at most -25 | | +26.44 / -25.13 | +26.60 / -24.98 (missed) | trim bench |
+| largest f0 step (%) | at most 1.8 | 1.721 | 1.731 (by hand) | 1.711 | fresh-clone run, trim bench (slow_cold by hand) |
+| trim spans (%) | at least +25 and at most -25 | +26.45 / -25.03 | +26.44 / -25.13 (by hand) | +26.60 / -24.98 (missed) | fresh-clone run, trim bench (slow_cold by hand) |
 | dynamic range (dB) | at least 58 | 65.6 (313.7 uV rms) | | | dr bench |
-| bias settling after VDDA at 90 % (us) | at most 10 | 1.31 | 1.98 | 0.84 | startup bench (tt and fast_hot before the noise filter) |
-| phase margin, codes 0, 14, 31 (deg) | at least 45 | code 31: 35.4 (missed) | code 31: 44.3 (missed) | 57.9 / 43.5 / 25.5 (missed) | stab bench by hand |
+| bias settling after VDDA at 90 % (us) | at most 10 | 1.40 | 1.99 | 0.86 | fresh-clone run, startup bench |
+| phase margin, codes 0, 14, 31 (deg) | at least 45 | 58.0 / 46.9 / 34.6 (missed) | 62.0 / 53.5 / 44.8 (missed) | 58.0 / 42.8 / 23.9 (missed) | fresh-clone run, stab bench |
 | f0 after calibration (kHz) | 970 to 1030 | 954.9, code 16 (missed) | 1021.5, code 0 | 959.6, code 29 (missed) | fresh-clone run, top bench |
 | f0 after calibration, 8 mismatch samples at tt (kHz) | 970 to 1030 | 941.5 to 968.2 in samples 1 to 5 (missed) | | | fresh-clone run, top bench |
 | calibration time (us) | at most 48 | 28.75 | 28.75 | 28.75 | fresh-clone run, top bench |
 | band-pass THD, 10 uA at 1 MHz (dBc) | at most -40 | -60.3 | -51.3 | -55.3 | fresh-clone run, top bench |
 | VDDA current from the transient (uA) | at most 400 at tt | 356.2 | 277.7 | 408.6 | fresh-clone run, top bench |
 
-The phase margin at fast_hot and code 31 falls from 54.6 to 25.5 deg when the MO-CCCA's extracted netlist replaces its schematic, and the calibration judges its first trials while the core is still saturated after the release (failures note, items 22 and 24). Both rows, the trim span at fast_hot and every part not built yet are listed in `signoff/pending`. The drawn DOCCII passes its own configuration with a gain error of 2.48, 2.22 and 2.73 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %), and the drawn MO-CCCA passes its own with a gain spread of 0.76, 0.67 and 0.84 % (limit 2 %); both have zero DRC errors and an LVS match.
+The phase margin at code 31 falls below 45 deg at every corner (54.6 to 23.9 deg at fast_hot) when the MO-CCCA's extracted netlist replaces its schematic, and the calibration judges its first trials while the core is still saturated after the release (failures note, items 22 and 24). Both rows, the trim span at fast_hot and every part not built yet are listed in `signoff/pending`. The drawn DOCCII passes its own configuration with a gain error of 2.48, 2.22 and 2.73 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %), and the drawn MO-CCCA passes its own with a gain spread of 0.76, 0.67 and 0.84 % (limit 2 %); both have zero DRC errors and an LVS match.
 
 The MCU must hold rst_n low for at least 3.6 us after VDDA reaches 90 %, as the top bench does; the bias settles within 2.0 us of that point at every corner (startup bench).
 
