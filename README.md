@@ -30,7 +30,7 @@ The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-c
 | untrimmed band-pass Q | 0.88 to 1.12 | 1.025 (0.989 to 1.069 over 30 mismatch samples) | 1.079 | 0.933 | fresh-clone run, ac bench |
 | largest f0 step (%) | at most 1.8 | 1.721 | 1.731 (by hand) | 1.711 | fresh-clone run, trim bench (slow_cold by hand) |
 | trim spans (%) | at least +25 and at most -25 | +26.45 / -25.03 | +26.44 / -25.13 (by hand) | +26.60 / -24.98 (missed) | fresh-clone run, trim bench (slow_cold by hand) |
-| dynamic range (dB) | at least 58 | 65.6 (313.7 uV rms) | | | dr bench |
+| dynamic range (dB) | at least 58 | 65.2 | 65.0 | 65.0 | fresh-clone run, dr bench |
 | bias settling after VDDA at 90 % (us) | at most 10 | 1.40 | 1.99 | 0.86 | fresh-clone run, startup bench |
 | phase margin, codes 0, 14, 31 (deg) | at least 45 | 58.0 / 46.9 / 34.6 (missed) | 62.0 / 53.5 / 44.8 (missed) | 58.0 / 42.8 / 23.9 (missed) | fresh-clone run, stab bench |
 | f0 after calibration (kHz) | 970 to 1030 | 954.9, code 16 (missed) | 1021.5, code 0 | 959.6, code 29 (missed) | fresh-clone run, top bench |
