@@ -36,38 +36,38 @@ rtone iin vcm 1meg
 ctone iin 0 2p
 
 * ---------------------------------------------------------------- trim code
-vsel0 sel0 0 dc {{ 0 == code ? vdd_logic : 0 }}
-vsel1 sel1 0 dc {{ 1 == code ? vdd_logic : 0 }}
-vsel2 sel2 0 dc {{ 2 == code ? vdd_logic : 0 }}
-vsel3 sel3 0 dc {{ 3 == code ? vdd_logic : 0 }}
-vsel4 sel4 0 dc {{ 4 == code ? vdd_logic : 0 }}
-vsel5 sel5 0 dc {{ 5 == code ? vdd_logic : 0 }}
-vsel6 sel6 0 dc {{ 6 == code ? vdd_logic : 0 }}
-vsel7 sel7 0 dc {{ 7 == code ? vdd_logic : 0 }}
-vsel8 sel8 0 dc {{ 8 == code ? vdd_logic : 0 }}
-vsel9 sel9 0 dc {{ 9 == code ? vdd_logic : 0 }}
-vsel10 sel10 0 dc {{ 10 == code ? vdd_logic : 0 }}
-vsel11 sel11 0 dc {{ 11 == code ? vdd_logic : 0 }}
-vsel12 sel12 0 dc {{ 12 == code ? vdd_logic : 0 }}
-vsel13 sel13 0 dc {{ 13 == code ? vdd_logic : 0 }}
-vsel14 sel14 0 dc {{ 14 == code ? vdd_logic : 0 }}
-vsel15 sel15 0 dc {{ 15 == code ? vdd_logic : 0 }}
-vsel16 sel16 0 dc {{ 16 == code ? vdd_logic : 0 }}
-vsel17 sel17 0 dc {{ 17 == code ? vdd_logic : 0 }}
-vsel18 sel18 0 dc {{ 18 == code ? vdd_logic : 0 }}
-vsel19 sel19 0 dc {{ 19 == code ? vdd_logic : 0 }}
-vsel20 sel20 0 dc {{ 20 == code ? vdd_logic : 0 }}
-vsel21 sel21 0 dc {{ 21 == code ? vdd_logic : 0 }}
-vsel22 sel22 0 dc {{ 22 == code ? vdd_logic : 0 }}
-vsel23 sel23 0 dc {{ 23 == code ? vdd_logic : 0 }}
-vsel24 sel24 0 dc {{ 24 == code ? vdd_logic : 0 }}
-vsel25 sel25 0 dc {{ 25 == code ? vdd_logic : 0 }}
-vsel26 sel26 0 dc {{ 26 == code ? vdd_logic : 0 }}
-vsel27 sel27 0 dc {{ 27 == code ? vdd_logic : 0 }}
-vsel28 sel28 0 dc {{ 28 == code ? vdd_logic : 0 }}
-vsel29 sel29 0 dc {{ 29 == code ? vdd_logic : 0 }}
-vsel30 sel30 0 dc {{ 30 == code ? vdd_logic : 0 }}
-vsel31 sel31 0 dc {{ 31 == code ? vdd_logic : 0 }}
+vsel0 sel0 0 dc {0 == code ? vdd_logic : 0}
+vsel1 sel1 0 dc {1 == code ? vdd_logic : 0}
+vsel2 sel2 0 dc {2 == code ? vdd_logic : 0}
+vsel3 sel3 0 dc {3 == code ? vdd_logic : 0}
+vsel4 sel4 0 dc {4 == code ? vdd_logic : 0}
+vsel5 sel5 0 dc {5 == code ? vdd_logic : 0}
+vsel6 sel6 0 dc {6 == code ? vdd_logic : 0}
+vsel7 sel7 0 dc {7 == code ? vdd_logic : 0}
+vsel8 sel8 0 dc {8 == code ? vdd_logic : 0}
+vsel9 sel9 0 dc {9 == code ? vdd_logic : 0}
+vsel10 sel10 0 dc {10 == code ? vdd_logic : 0}
+vsel11 sel11 0 dc {11 == code ? vdd_logic : 0}
+vsel12 sel12 0 dc {12 == code ? vdd_logic : 0}
+vsel13 sel13 0 dc {13 == code ? vdd_logic : 0}
+vsel14 sel14 0 dc {14 == code ? vdd_logic : 0}
+vsel15 sel15 0 dc {15 == code ? vdd_logic : 0}
+vsel16 sel16 0 dc {16 == code ? vdd_logic : 0}
+vsel17 sel17 0 dc {17 == code ? vdd_logic : 0}
+vsel18 sel18 0 dc {18 == code ? vdd_logic : 0}
+vsel19 sel19 0 dc {19 == code ? vdd_logic : 0}
+vsel20 sel20 0 dc {20 == code ? vdd_logic : 0}
+vsel21 sel21 0 dc {21 == code ? vdd_logic : 0}
+vsel22 sel22 0 dc {22 == code ? vdd_logic : 0}
+vsel23 sel23 0 dc {23 == code ? vdd_logic : 0}
+vsel24 sel24 0 dc {24 == code ? vdd_logic : 0}
+vsel25 sel25 0 dc {25 == code ? vdd_logic : 0}
+vsel26 sel26 0 dc {26 == code ? vdd_logic : 0}
+vsel27 sel27 0 dc {27 == code ? vdd_logic : 0}
+vsel28 sel28 0 dc {28 == code ? vdd_logic : 0}
+vsel29 sel29 0 dc {29 == code ? vdd_logic : 0}
+vsel30 sel30 0 dc {30 == code ? vdd_logic : 0}
+vsel31 sel31 0 dc {31 == code ? vdd_logic : 0}
 
 * ---------------------------------------------------------------- IP
 xdut vdda vddd 0 vcm iref iin lp bp hp vddd 0 0 decision
@@ -146,7 +146,5 @@ let m_noc1 = 1e3 * (abs(@m.xdut.xcore.xmocca.xnoc1.msky130_fd_pr__nfet_g5v0d10v5
 echo "margin_xmocca_noc1_mv = $&m_noc1"
 let m_no1 = 1e3 * (abs(@m.xdut.xcore.xmocca.xno1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xmocca.xno1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
 echo "margin_xmocca_no1_mv = $&m_no1"
-let headroom_mv = min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(m_mn, m_pf), m_nf), m_mp), m_pc), m_pq), m_pqc), m_ns), m_po1), m_poc1), m_po5), m_poc5), m_noc1), m_no1), m_docc1_mz1), m_docc1_mz2), m_docc1_ml1), m_docc1_mx1), m_docc1_mz3), m_docc1_mz4), m_docc1_mx2), m_docc2_mz1), m_docc2_mz2), m_docc2_ml1), m_docc2_mx1), m_docc2_mz3), m_docc2_mz4), m_docc2_mx2)
-echo "headroom_mv = $&headroom_mv"
 .endc
 .end

@@ -277,6 +277,12 @@ ratio of 1.01830 before the extraction: step 1.793 % at slow_cold, down
 span -24.991 % at fast_hot. The law must be set again on the extracted
 R_X.
 
+The f0 of every code at slow_cold and fast_hot fits f0 = A / (R(c) + D)^p
+to 0.02 %, with D of 640 and 270 Ohm. From that fit the string's ratio was
+raised to 1.0189 and its tilt to -0.00001 per code, which gave a largest
+step of 1.744 % and spans of +27.30 and -25.43 % at fast_hot (trim bench by
+hand, extracted blocks).
+
 24. Phase margin lost to the drawn MO-CCCA
 ------------------------------------------
 
@@ -295,3 +301,16 @@ short of 45 deg. The remaining loads come from the body wells, so a device
 or compensation change in the MO-CCCA is needed (for example tying the
 bodies of N3, P2 and Nf to the rails, or a faster regulation loop); the
 stability row stays in the pending list.
+
+25. Headroom deck that never ended
+----------------------------------
+
+The headroom row was not judged in CI. Its deck took the smallest of 27
+margins in one nested min() of ngspice's let. Without that line the deck
+ended in 41 s at tt, with it the run was still busy after 15 minutes. The
+command also ran the deck on the schematic netlists, which signoff rejects
+because it never reads the circuit under test. The smallest margin is now
+taken by the command, and the deck runs on signoff's netlist, in which
+each probed device is found by its size and nets, because Magic numbers
+the devices of a drawn block. The row reads 133.6 mV at slow_cold
+(headroom bench by hand, extracted blocks).

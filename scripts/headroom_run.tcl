@@ -1,10 +1,10 @@
 # ============================================================================
-# headroom_run.tcl  --  device margins on the cells' schematics
+# headroom_run.tcl  --  device margins on the extracted blocks
 # ============================================================================
 
-# Magic renumbers the devices of a drawn block, so their operating points
-# can only be probed by name in the schematics. This command runs the
-# headroom deck on the schematic netlists at signoff's corner.
+# The deck names the probed devices as in the schematics. Magic numbers the
+# devices of a drawn block, so each probe is renamed to the extracted device
+# of the same size and nets before the run.
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
@@ -13,19 +13,36 @@ measure::main {
     set root [pwd]
     set folder $::env(SIGNOFF_DIR)
     cd $folder
-    deck $root benches/headroom.sp headroom.sp {} schematic
+    deck $root benches/headroom.sp headroom.sp {}
+    set channel [open headroom.sp]
+    set text [read $channel]
+    close $channel
+    set cells {xdocc1 docc xdocc2 docc xmocca mocca}
+    foreach {whole instance device} [regexp -all -inline {@m\.xdut\.xcore\.(\w+)\.(\w+)\.} $text] {
+        set name [measure::extracted_device [file join $root build xschem [dict get $cells $instance].spice] \
+            $::env(SIGNOFF_NETLIST) [dict get $cells $instance] $device]
+        set text [string map [list $whole "@m.xdut.xcore.$instance.$name."] $text]
+    }
+    set channel [open headroom.sp w]
+    puts -nonewline $channel $text
+    close $channel
+
     set text [simulate $folder headroom]
-    set count 0
+    set margins {}
     foreach line [split $text "\n"] {
-        if {[regexp {^(margin_\w+_mv|headroom_mv) = (\S+)\s*$} $line -> name value]} {
+        if {[regexp {^(margin_\w+_mv) = (\S+)\s*$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "$name reads '$value'"
             }
             measure::figure $name $value
-            incr count
+            lappend margins $value
         }
     }
-    if {$count < 2} {
+
+    # The smallest margin is taken here, because a deeply nested min() in
+    # ngspice's let takes longer than the run's time-out.
+    if {[llength $margins] < 2} {
         error "the headroom deck printed no margins"
     }
+    measure::figure headroom_mv [measure::worst $margins]
 }

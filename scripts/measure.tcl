@@ -588,3 +588,98 @@ proc measure::selected_code {path threshold} {
     }
     return [lindex $high 0]
 }
+
+# ---------------------------------------------------------------- extracted devices
+
+# Instances of one subcircuit in a SPICE netlist: a dict from the lower-case
+# instance name to its nets, its model and its w and l. Continuation lines
+# are joined first. A missing file or subcircuit is an error.
+proc measure::subckt_devices {path cell} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set channel [open $path r]
+    set text [string tolower [read $channel]]
+    close $channel
+    regsub -all {\n\+} $text " " text
+
+    set devices {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq $cell} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[lindex $fields 0] eq ".ends"} {
+            return $devices
+        }
+        if {![string match x* [lindex $fields 0]]} {
+            continue
+        }
+        set nets {}
+        set model ""
+        set size {}
+        foreach field [lrange $fields 1 end] {
+            if {[regexp {^(w|l)=(\S+)$} $field -> key value]} {
+                dict set size $key $value
+            } elseif {![string match *=* $field]} {
+                if {$model ne ""} {
+                    lappend nets $model
+                }
+                set model $field
+            }
+        }
+        dict set devices [lindex $fields 0] [dict create nets $nets model $model size $size]
+    }
+    error "$path holds no subcircuit $cell"
+}
+
+# Name in the extracted netlist of one MOSFET of the schematic: the first
+# device of the same model, length, gate and body whose drain and source are
+# the schematic's, in either order, and whose width is the schematic's or,
+# failing that, divides it (a wide device is drawn as equal fingers, each
+# at the same current density). Extraction may swap drain and source of a symmetric device. No
+# match is an error, as is a net the extraction left unnamed.
+proc measure::extracted_device {schematic extracted cell device} {
+    set device [string tolower $device]
+    set drawn [measure::subckt_devices $schematic $cell]
+    if {![dict exists $drawn $device]} {
+        error "$schematic: no device $device in $cell"
+    }
+    set want [dict get $drawn $device]
+    lassign [dict get $want nets] drain gate source body
+    set finger ""
+    foreach {name have} [measure::subckt_devices $extracted $cell] {
+        if {[dict get $have model] ne [dict get $want model]} {
+            continue
+        }
+        if {[llength [dict get $have nets]] != 4} {
+            continue
+        }
+        lassign [dict get $have nets] d g s b
+        if {$g ne $gate || $b ne $body} {
+            continue
+        }
+        if {!(($d eq $drain && $s eq $source) || ($d eq $source && $s eq $drain))} {
+            continue
+        }
+        if {abs([dict get $have size l] / [dict get $want size l] - 1.0) > 0.01} {
+            continue
+        }
+        set fingers [expr {[dict get $want size w] / [dict get $have size w]}]
+        if {abs($fingers - 1.0) < 0.01} {
+            return $name
+        }
+        if {$fingers > 1.5 && abs($fingers / round($fingers) - 1.0) < 0.01 && $finger eq ""} {
+            set finger $name
+        }
+    }
+    if {$finger ne ""} {
+        return $finger
+    }
+    error "$extracted: no device in $cell matches $device ($drain $gate $source $body)"
+}

@@ -120,6 +120,19 @@ fails signature_short {measure::signature_difference {cp-cn 1 1 1 ibd1 2 2 0.1}}
 fails signature_first_larger {measure::signature_difference {cp-cn 5 2 1 ibd1 1 1 0.1 ibd2 1 1 0.1 ia 1 1 0.1}} "cp-cn differs by 3.000 mV*"
 fails signature_second_larger {measure::signature_difference {cp-cn 2 5 1 ibd1 1 1 0.1 ibd2 1 1 0.1 ia 1 1 0.1}} "cp-cn differs by 3.000 mV*"
 
+# ---------------------------------------------------------------- extracted devices
+set drawn [file join $cases devices_schematic.spice]
+set extracted [file join $cases devices_extracted.spice]
+check device_diode {[measure::extracted_device $drawn $extracted pair XMa] eq "x1"}
+check device_swapped {[measure::extracted_device $drawn $extracted pair XMb] eq "x2"}
+check device_by_width {[measure::extracted_device $drawn $extracted pair XMd] eq "x3"}
+check device_by_width_other {[measure::extracted_device $drawn $extracted pair XMc] eq "x5"}
+check device_fingers {[measure::extracted_device $drawn $extracted pair XMf] eq "x7"}
+fails device_unnamed_net {measure::extracted_device $drawn $extracted pair XMe} "*no device in pair matches xme*"
+fails device_unknown {measure::extracted_device $drawn $extracted pair XMz} "*no device xmz in pair"
+fails device_no_cell {measure::extracted_device $drawn $extracted nocell XMa} "*no subcircuit nocell"
+fails device_no_file {measure::extracted_device $drawn [file join $cases missing.spice] pair XMa} "no netlist *"
+
 # ---------------------------------------------------------------- bad input
 fails missing_table {measure::read_table [file join $cases nothing.dat] 3} "no table*"
 fails garbled_table {measure::read_table [file join $cases garbled.dat] 3} "*not a number*"
