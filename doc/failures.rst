@@ -280,8 +280,8 @@ R_X.
 The f0 of every code at slow_cold and fast_hot fits f0 = A / (R(c) + D)^p
 to 0.02 %, with D of 640 and 270 Ohm. From that fit the string's ratio was
 raised to 1.0189 and its tilt to -0.00001 per code, which gave a largest
-step of 1.744 % and spans of +27.30 and -25.43 % at fast_hot (trim bench by
-hand, extracted blocks).
+step of 1.744 % and spans of +27.30 and -25.43 % at fast_hot, and 1.765 %,
++27.12 and -25.58 % at slow_cold (trim bench by hand, extracted blocks).
 
 24. Phase margin lost to the drawn MO-CCCA
 ------------------------------------------

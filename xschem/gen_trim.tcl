@@ -7,12 +7,12 @@
 # Trim law and string parameters
 #------------------------------------------------------------------------------
 set r14        8688.0   ;# R(14), untrimmed middle code [Ohm]
-set ratio      1.01849  ;# R(c+1)/R(c) at the middle code
-set tilt       -0.000006 ;# change of that ratio per code
+set ratio      1.0189   ;# R(c+1)/R(c) at the middle code
+set tilt       -0.00001 ;# change of that ratio per code
 set r_x2_k     1290.0   ;# DOCCII 2 X resistance over the amplifier gain K [Ohm]
 set codes      32
 set mid_code   14
-set r_x        2260.0   ;# DOCCII 1 X-terminal resistance at tt [Ohm]
+set r_x        2260.0   ;# DOCCII 1 X-terminal resistance the string was laid out for [Ohm]
 set r_on       230.0    ;# gate on-resistance at tt, 10 uA, from trim.sp [Ohm]
 
 # res_high_po body width. The widest standard width gives the shortest
@@ -43,9 +43,10 @@ set cw_bus     10f
 #------------------------------------------------------------------------------
 # Helpers
 #------------------------------------------------------------------------------
-# f0 follows R a little less than inversely, and less so at low codes, so the
-# ratio between neighbouring codes falls slightly with the code to keep the
-# f0 steps even.
+# The extracted DOCCII puts about 40 % of R1 at the middle code outside the
+# string (R_X1 and the gate), so an f0 step is about 0.6 of the string's step
+# and shrinks towards low codes. The ratio was fitted to the f0 of every code
+# in the trim bench at slow_cold and fast_hot, and the tilt evens the steps.
 proc law {c} {
     global r14 ratio tilt mid_code
     set n [expr {$c - $mid_code}]
