@@ -298,9 +298,20 @@ gp sinks next to D1, X1 and Nf cut q from 153 to 127 fF and g1 from 90 to
 68 fF, and the margin at code 31 rose to 25.5, 35.4 and 44.3 deg at
 fast_hot, tt and slow_cold (stab bench by hand, extracted blocks), still
 short of 45 deg. The remaining loads come from the body wells, so a device
-or compensation change in the MO-CCCA is needed (for example tying the
-bodies of N3, P2 and Nf to the rails, or a faster regulation loop); the
-stability row stays in the pending list.
+or compensation change in the MO-CCCA is needed.
+
+The loop was then traced to the 2 pF of the sensor at iin. Above the
+bandwidth of the MO-CCCA's input regulation loop its input looks
+inductive, and the extracted loads on q, a and b had slowed that loop from
+about 60 to about 20 MHz, so the input resonated with the 2 pF near
+35 MHz and lifted the loop gain where its phase falls fast. N3 and P2 now
+sit in the wells of Mn and Mp with their bodies on in, so no well hangs on
+q (q fell from 127 to 94 fF), and the input loop's bias was doubled (Pq 30
+units, Pc, Nsa, N3 and P2 twice as wide, Nsr and Nsrc 31 units). The
+margin at codes 0, 14 and 31 reads 66.8, 58.3 and 50.6 deg at tt, 66.9,
+59.8 and 53.3 at slow_cold and 70.5, 59.8 and 50.0 at fast_hot (stab bench
+by hand, extracted blocks), and Q moved by less than 0.005. The MO-CCCA
+takes about 22 uA more (its own bench at tt, schematic).
 
 25. Headroom deck that never ended
 ----------------------------------

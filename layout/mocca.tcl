@@ -47,8 +47,8 @@ array set total_width {
     Y1c   3
     Mn    14
     Mp    28
-    N3    3.6842
-    P2    7.3684
+    N3    7.3684
+    P2    14.7368
     N2    10
     N1    5
     Ns    10
@@ -127,17 +127,17 @@ set devices {
     Nvpc n 1    1  1    vcp    vcn    nvp_k
     Nvp  n 8    1  1    nvp_k  nr     vss
     Nsu  n 20   1  1    vcp    vcn    vss
-    Pc   p 8    1  2    b      iaf    vdda
+    Pc   p 8    1  4    b      iaf    vdda
     N3   n 0.5  1  1    b      b      q
-    Pq   p 8    1  15   pq_k   iaf    vdda
+    Pq   p 8    1  30   pq_k   iaf    vdda
     Pqc  p 0.5  2  1    q      vcp    pq_k
     P2   p 0.5  2  1    a      a      q
-    Nsa  n 8    1  2    a      nref   vss
+    Nsa  n 8    1  4    a      nref   vss
     N2   n 0.5  2  1    q      q      r
     N1   n 0.5  1  1    vdda   vcm    r
     Ns   n 0.5  2  5    q      in     r
-    Nsrc n 1    1  16   r      vcn    nsr_k
-    Nsr  n 8    1  16   nsr_k  nref   vss
+    Nsrc n 1    1  31   r      vcn    nsr_k
+    Nsr  n 8    1  31   nsr_k  nref   vss
     Mn   n 0.5  2  1    dn     b      in
     Mp   p 0.5  4  1    g1     a      in
     D1c  n 0.5  1  3    g1     vcn    d1_k
@@ -210,19 +210,18 @@ foreach {name type length fingers mult drain gate source} $devices {
 # ib sources fill two rows each, interleaved around their reference units.
 # The input core (Ns, N3, P2, Pqc, Pc, Nsa, Mn, Mp) shares the third band
 # with D1 and X1 to keep q, a, b, in and g1 short, because their wiring
-# capacitance sets the phase margin of the filter loop.
+# capacitance sets the phase margin of the filter loop. N3 and P2 sit in the
+# wells of Mn and Mp on in, so no well hangs on q.
 set bands {
-    {{n  vss  {- Nsr Nsr Nsr Nsr Nr Nb Nra Nsr Nsr Nly Nsr Nsr -}}
-     {n  vss  {- Nsrc Nsrc Nsrc Nrc Nbc Nrac Nsrc Nsrc Nsrc Nsrc Nsrc -}}}
-    {{n  vss  {- Nsr Nsr Nly Nsr Nsr Nvp Nrb Nr Nsr Nsr Nsr Nsr -}}
-     {n  vss  {- Nsrc Nsrc Nsrc Nrc Nvpc Nrbc Nsrc Nsrc Nsrc Nsrc Nsrc -}}}
+    {{n  vss  {- Nsr Nsr Nsr Nsr Nsr Nsr Nsr Nsr Nr Nb Nra Nsr Nsr Nsr Nsr Nly Nsr Nsr Nsr Nsr -}}
+     {n  vss  {- Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc Nrc Nbc Nrac Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc -}}}
+    {{n  vss  {- Nsr Nsr Nsr Nsr Nly Nsr Nsr Nsr Nsr Nvp Nrb Nr Nsr Nsr Nsr Nsr Nsr Nsr Nsr -}}
+     {n  vss  {- Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc Nrc Nvpc Nrbc Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc Nsrc -}}}
     {{ni r    {- Ns Ns N2 Ns Ns Ns N1 Ns Ns Ns N2 Ns Ns -}}
-     {ni q    {- N3 -}}
-     {pi q    {- P2 P2 -}}
-     {p  vdda {- Pqc Pqc Pc Pc -}}
-     {n  vss  {- Nsa Nsa -}}
-     {ni in   {- Mn Mn -}}
-     {pi in   {- Mp Mp Mp Mp -}}
+     {p  vdda {- Pqc Pqc Pc Pc Pc Pc -}}
+     {n  vss  {- Nsa Nsa Nsa Nsa -}}
+     {ni in   {- Mn N3 Mn -}}
+     {pi in   {- Mp Mp P2 P2 Mp Mp -}}
      {n  vss  {- D1r D1 D1r D1 D1r D1 -}}
      {ni vbxf {- X1 No5 No5 X1 X1 No5 No5 X1 X1 No5 -}}
      {ni gp   {- Nf Nf Nf Nf -}}
@@ -240,8 +239,8 @@ set bands {
      {pi vbyf {- Y1 Po5 Po5 Y1 Y1 Po5 Po5 Y1 Y1 Po5 -}}
      {pi vby  {- Y1r Y1r Y1r Y1r Y1r -}}
      {p  vdda {- Pac Pac Pbc Pbc Pnrc Pnrc Pnbc Pvnc Prac Prbc -}}}
-    {{p  vdda {- Pq Pq Pnr Pq Pq Pa Pra Pb Pq Plx Pq Pnb Pq Pq -}}}
-    {{p  vdda {- Pq Pvn Pq Plx Pq Pb Prb Pa Pq Pq Pnr Pq Pq -}}}
+    {{p  vdda {- Pq Pq Pq Pq Pq Pq Pnr Pq Pq Pa Pra Pb Pq Plx Pq Pnb Pq Pq Pq Pq Pq Pq -}}}
+    {{p  vdda {- Pq Pq Pq Pq Pq Pvn Pq Plx Pq Pb Prb Pa Pq Pq Pnr Pq Pq Pq Pq Pq -}}}
 }
 
 # MIM units: the 35x35 filter capacitors as four 17.5 um squares and Cr

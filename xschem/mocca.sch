@@ -192,42 +192,42 @@ C {lab_pin.sym} 1220 720 0 1 {name=l102 lab=vss}
 T {1/20: weak, pulls vcp down at power-up} 1260 700 0 0 0.15 0.15 {}
 T {Class-AB input and regulation
 -----------------------------} 1760 -410 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -300 0 0 {name=Pc L=8 W=6 nf=1 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -300 0 0 {name=Pc L=8 W=6 nf=1 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l103 lab=vdda}
 C {lab_pin.sym} 1820 -270 0 1 {name=l104 lab=b}
 C {lab_pin.sym} 1780 -300 0 0 {name=l105 lab=iaf}
 C {lab_pin.sym} 1820 -300 0 1 {name=l106 lab=vdda}
-T {6/8 x2: 2 uA through N3, no cascode for headroom at b} 1860 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -130 0 0 {name=N3 L=0.5 W=3.6842 nf=1 mult=1 ad=1.0684 as=1.0684 pd=7.9484 ps=7.9484 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {6/8 x4: 4 uA through N3, no cascode for headroom at b} 1860 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -130 0 0 {name=N3 L=0.5 W=7.3684 nf=1 mult=1 ad=2.1368 as=2.1368 pd=15.3168 ps=15.3168 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 -160 0 1 {name=l107 lab=b}
 C {lab_pin.sym} 1820 -100 0 1 {name=l108 lab=q}
 C {lab_pin.sym} 1780 -130 0 0 {name=l109 lab=b}
-C {lab_pin.sym} 1820 -130 0 1 {name=l110 lab=q}
-T {3.6842/0.5: Mn scaled to 2 uA, sets IQ = 7.6 uA} 1860 -150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 40 0 0 {name=Pq L=8 W=6 nf=1 mult=15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 -130 0 1 {name=l110 lab=in}
+T {7.3684/0.5: Mn scaled to 4 uA, sets IQ = 7.6 uA; body on in to keep its well off q} 1860 -150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 40 0 0 {name=Pq L=8 W=6 nf=1 mult=30 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 10 0 1 {name=l111 lab=vdda}
 C {lab_pin.sym} 1820 70 0 1 {name=l112 lab=pq_k}
 C {lab_pin.sym} 1780 40 0 0 {name=l113 lab=iaf}
 C {lab_pin.sym} 1820 40 0 1 {name=l114 lab=vdda}
-T {6/8 x15: 15 uA, regulation gm sets Z_in near 0.7 kOhm} 1860 20 0 0 0.15 0.15 {}
+T {6/8 x30: 30 uA, keeps Z_in resistive past 20 MHz against the 2 pF at in} 1860 20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 210 0 0 {name=Pqc L=0.5 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 180 0 1 {name=l115 lab=pq_k}
 C {lab_pin.sym} 1820 240 0 1 {name=l116 lab=q}
 C {lab_pin.sym} 1780 210 0 0 {name=l117 lab=vcp}
 C {lab_pin.sym} 1820 210 0 1 {name=l118 lab=vdda}
 T {10/0.5: short, keeps its pole above 1 GHz} 1860 190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 380 0 0 {name=P2 L=0.5 W=7.3684 nf=1 mult=1 ad=2.1368 as=2.1368 pd=15.3168 ps=15.3168 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 380 0 0 {name=P2 L=0.5 W=14.7368 nf=1 mult=1 ad=4.2737 as=4.2737 pd=30.0536 ps=30.0536 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 350 0 1 {name=l119 lab=q}
 C {lab_pin.sym} 1820 410 0 1 {name=l120 lab=a}
 C {lab_pin.sym} 1780 380 0 0 {name=l121 lab=a}
-C {lab_pin.sym} 1820 380 0 1 {name=l122 lab=q}
-T {7.3684/0.5: Mp scaled to 2 uA} 1860 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 550 0 0 {name=Nsa L=8 W=3 nf=1 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 380 0 1 {name=l122 lab=in}
+T {14.7368/0.5: Mp scaled to 4 uA; body on in to keep its well off q} 1860 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 550 0 0 {name=Nsa L=8 W=3 nf=1 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 520 0 1 {name=l123 lab=a}
 C {lab_pin.sym} 1820 580 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 1780 550 0 0 {name=l125 lab=nref}
 C {lab_pin.sym} 1820 550 0 1 {name=l126 lab=vss}
-T {3/8 x2: 2 uA, no cascode for headroom at a} 1860 530 0 0 0.15 0.15 {}
+T {3/8 x4: 4 uA, no cascode for headroom at a} 1860 530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 720 0 0 {name=N2 L=0.5 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 690 0 1 {name=l127 lab=q}
 C {lab_pin.sym} 1820 750 0 1 {name=l128 lab=r}
@@ -246,18 +246,18 @@ C {lab_pin.sym} 1820 1090 0 1 {name=l136 lab=r}
 C {lab_pin.sym} 1780 1060 0 0 {name=l137 lab=in}
 C {lab_pin.sym} 1820 1060 0 1 {name=l138 lab=r}
 T {10/0.5 x5: five times N2, regulation gain near 5} 1860 1040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1230 0 0 {name=Nsrc L=1 W=3 nf=1 mult=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1230 0 0 {name=Nsrc L=1 W=3 nf=1 mult=31 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 1200 0 1 {name=l139 lab=r}
 C {lab_pin.sym} 1820 1260 0 1 {name=l140 lab=nsr_k}
 C {lab_pin.sym} 1780 1230 0 0 {name=l141 lab=vcn}
 C {lab_pin.sym} 1820 1230 0 1 {name=l142 lab=vss}
-T {3/1 x16: cascode} 1860 1210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1400 0 0 {name=Nsr L=8 W=3 nf=1 mult=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {3/1 x31: cascode} 1860 1210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1400 0 0 {name=Nsr L=8 W=3 nf=1 mult=31 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 1370 0 1 {name=l143 lab=nsr_k}
 C {lab_pin.sym} 1820 1430 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} 1780 1400 0 0 {name=l145 lab=nref}
 C {lab_pin.sym} 1820 1400 0 1 {name=l146 lab=vss}
-T {3/8 x16: 16 uA, N2 + Ns + N1} 1860 1380 0 0 0.15 0.15 {}
+T {3/8 x31: 31 uA, N2 + Ns + N1} 1860 1380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1570 0 0 {name=Mn L=0.5 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 1540 0 1 {name=l147 lab=dn}
 C {lab_pin.sym} 1820 1600 0 1 {name=l148 lab=in}
