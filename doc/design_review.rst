@@ -41,7 +41,7 @@ The findings below were already folded into the plan when design began.
      - The high-pass loop oscillates above a few MHz.
      - blocker
      - 3 pF MIM from the R2 tap to vss; bootstrapped DOCCII output gates; regulated MO-CCCA input (B1).
-     - stab bench at codes 0, 14, 31, every corner; planted fault chp_typo
+     - stab bench at codes 0, 14, 31, every corner; planted fault chp_typo, which the Q row catches (Q 1.20 at tt)
    * - R4
      - The trim span fails at a 1.70 % step.
      - major
@@ -86,7 +86,7 @@ Each case was checked against the circuit as built.
      - The loop gain is near zero at f0 and crosses unity three times, so a bench that takes the first crossing reads about 90 deg.
      - major
      - Fixed. The margin is taken at the last falling unity crossing, and the measurement fails when there is none.
-     - measure_test.tcl (pm_last_crossing, pm_never); stab bench; planted fault chp_typo
+     - measure_test.tcl (pm_last_crossing, pm_never); stab bench
    * - C2
      - The clock edge that marks the tone's zero crossing was undefined.
      - major
@@ -128,7 +128,7 @@ note.
      - First whole core: phase margin -80 deg at 13 MHz (stab, tt). The DOCCII's X follower rang with C2, the MO-CCCA's input was inductive.
      - blocker
      - Bootstrapped DOCCII output gates, regulated MO-CCCA input, 3 pF tap pole.
-     - stab bench, every corner; planted fault chp_typo
+     - stab bench, every corner; planted fault chp_typo (Q row)
    * - B2
      - The MO-CCCA stayed off against the bias cell's real sinks.
      - blocker
