@@ -19,7 +19,7 @@ startup: bias currents and the filter's DC state from a VDDA ramp
 .include ../spice/biquad.spice
 
 .param vdd=3.3 vdd_logic=1.8
-.param tramp=2u trelease=12u
+.param tramp=2u trelease=16.4u
 
 * Gear integration: with the trapezoidal rule the ammeter currents kept an
 * undamped step-to-step ringing of up to 2 % after the release edge.
@@ -118,7 +118,8 @@ csambp bp_s 0 2p
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(rst_n) i(vamd1) i(vamd2) i(vamr1) i(vamr2) i(vama) i(vamb) v(xdut.xcore.n1) v(xdut.xcore.x2) v(bp) v(vcm)
-tran 5n 24u
++ v(in) v(x1) v(x2) v(o1)
+tran 5n 28.4u
 wrdata startup.dat i(vamd1) i(vamd2) i(vamr1) i(vamr2) i(vama) i(vamb)
 let vdda_final = v(vdda)[length(v(vdda)) - 1]
 let level = 0.9 * vdda_final
@@ -132,17 +133,30 @@ echo "$&t_release" > startup_release.dat
 let n1_shift = v(xdut.xcore.n1) - v(xdut.xcore.n1)[length(v(vdda)) - 1]
 let x2_shift = v(xdut.xcore.x2) - v(xdut.xcore.x2)[length(v(vdda)) - 1]
 let bp_shift = v(bp) - v(bp)[length(v(vdda)) - 1]
-meas tran n1_high max n1_shift from=12u to=24u
-meas tran n1_low min n1_shift from=12u to=24u
-meas tran x2_high max x2_shift from=12u to=24u
-meas tran x2_low min x2_shift from=12u to=24u
-meas tran bp_high max bp_shift from=12u to=24u
-meas tran bp_low min bp_shift from=12u to=24u
+meas tran n1_high max n1_shift from=16.4u to=28.4u
+meas tran n1_low min n1_shift from=16.4u to=28.4u
+meas tran x2_high max x2_shift from=16.4u to=28.4u
+meas tran x2_low min x2_shift from=16.4u to=28.4u
+meas tran bp_high max bp_shift from=16.4u to=28.4u
+meas tran bp_low min bp_shift from=16.4u to=28.4u
 let release_step_mv = 1e3 * max(max(max(n1_high, -n1_low), max(x2_high, -x2_low)), max(bp_high, -bp_low))
 echo "release_step_mv = $&release_step_mv"
-meas tran n1_hold find v(xdut.xcore.n1) at=11.9u
-meas tran n1_final find v(xdut.xcore.n1) at=24u
+meas tran n1_hold find v(xdut.xcore.n1) at=16.3u
+meas tran n1_final find v(xdut.xcore.n1) at=28.4u
 let n1_hold_mv = 1e3 * (n1_hold - n1_final)
 echo "n1_hold_mv = $&n1_hold_mv"
+
+* blocks awake: last time before the release that a conveyor's X, the
+* amplifier's o1 or its input leaves 20 mV of its value at the release
+let last = t90
+foreach node x1 x2 o1 in
+  meas tran release_level find v($node) at=16.3u
+  let away = (abs(v($node) - release_level) gt 0.02) * (time lt 16.3e-6) * time
+  if vecmax(away) gt last
+    let last = vecmax(away)
+  end
+end
+let blocks_awake_us = 1e6 * (last - t90)
+echo "blocks_awake_us = $&blocks_awake_us"
 .endc
 .end

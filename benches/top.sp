@@ -21,7 +21,7 @@ top: whole biquad calibrating itself, then a tone at the final code
 .param vdd=3.3 vdd_logic=1.8
 .param adc_load=1
 .param tclk=125n tedge=1n tfirst=10.5n
-.param tramp=2u trelease={tfirst + 40*tclk + 3*tclk}
+.param tramp=2u trelease={tfirst + 128*tclk + 3*tclk}
 
 * ---------------------------------------------------------------- supplies
 vvdda vdda 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -42,6 +42,11 @@ ctone iin 0 2p
 * ---------------------------------------------------------------- MCU clock, tone_sync and reset
 * The MCU raises tone_sync on the clock edge at the tone's rising zero
 * crossing; edges are centred on tfirst + k*tclk.
+* rst_n rises 14.6 us after VDDA reaches 90 %, the least reset time. While
+* hold is high, the conveyors' nc and the amplifier's nref charge their
+* filter MIMs from 1 to 2 uA, and both blocks drive tens of uA into the
+* filter until they settle (10 us after VDDA at 90 % at slow_cold). A
+* release before that latches DOCCII 1 with n1 at vss for up to 28 us.
 vclk clk_src 0 pulse(0 {vdd_logic} {tfirst - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 rclk clk_src clk 50
 vsync sync_src 0 pulse(0 {vdd_logic} {tfirst} {tedge} {tedge} {tclk - tedge} {8*tclk})
@@ -117,7 +122,7 @@ csamhp hp_s 0 {2p*adc_load + 1a}
 set num_threads=1
 save v(bp) v(xdut.xcore.cp) v(xdut.xcore.cn) v(done) v(rst_n) v(vddd) i(vvdda) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(vcm) v(xdut.xcore.ibd1) v(xdut.xcore.ibd2) v(xdut.xcore.ia) v(xdut.xcore.ib) v(xdut.xcore.ibr1) v(xdut.xcore.ibr2)
-tran 2n 43u 0 5n
+tran 2n 54u 0 5n
 meas tran vl find v(vddd) at=1u
 let half = vl / 2
 set high = "$&vl"
@@ -127,11 +132,11 @@ meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let cal_time_us = (t_done - t_release) * 1e6
 echo "cal_time_us = $&cal_time_us"
-meas tran b4 find v(c4) at=43u
-meas tran b3 find v(c3) at=43u
-meas tran b2 find v(c2) at=43u
-meas tran b1 find v(c1) at=43u
-meas tran b0 find v(c0) at=43u
+meas tran b4 find v(c4) at=54u
+meas tran b3 find v(c3) at=54u
+meas tran b2 find v(c2) at=54u
+meas tran b1 find v(c1) at=54u
+meas tran b0 find v(c0) at=54u
 let code_final = 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 echo "code_final = $&code_final"
 

@@ -265,6 +265,30 @@ With both blocks extracted the top bench ends at code 16 (955.0 kHz) at tt
 and code 0 at slow_cold, and tap MIMs of 35 and 38 um give the same code
 at tt. f0_cal_typical and f0_cal stay in the pending list.
 
+The cause was then found in the drawn blocks' own start-up. While hold is
+high, the DOCCII's NMOS reference nc charges its 45 um filter MIM from
+about 1 uA, and the MO-CCCA's nref charges Cfn from 2 uA, while their PMOS
+sources are already on. Both blocks drive tens of uA into the filter
+until they settle, 7.9, 10.0 and 8.2 us after VDDA at 90 % at tt,
+slow_cold and fast_hot (blocks alone, extracted). A release before that
+pulls n1 below the range of DOCCII 1, whose class-AB X stage then sources
+about 95 uA, and the loop holds n1 at vss until C2 has drained through
+DOCCII 2's X, 18, 28 and 7 us after the release (core at a fixed code,
+extracted blocks). The top bench now releases rst_n 14.6 us after VDDA at
+90 %, and the core stays in its range at every corner. Four times the
+current in the DOCCII's nc branch (MB4, MB8, MB5) and the MO-CCCA's nr
+branch would bring the blocks up in about 4.5 us for about 12 uA more
+(copies of the extracted netlists with the devices added), but that
+change to the drawn blocks is not made yet. With the late release the
+search ends at code 15 (971.1 kHz) at tt and code 3 (971.7 kHz) at
+slow_cold, and still at code 29 (959.6 kHz) at fast_hot (top bench,
+extracted blocks, before the trim law of item 23 and the MO-CCCA change of
+item 24). At tt the search kept code 15 although code 14 gives 987.6 kHz,
+and refused code 16, so the judgement flips between about 955 and
+971 kHz, 3 to 4.5 % below the tone, against -0.3 to -0.9 % in the lock
+bench on schematic cells. The lock network must be set again on the
+extracted blocks.
+
 23. Trim range after the extraction
 -----------------------------------
 

@@ -41,7 +41,7 @@ The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-c
 
 The phase margin at code 31 falls below 45 deg at every corner (54.6 to 23.9 deg at fast_hot) when the MO-CCCA's extracted netlist replaces its schematic, and the calibration judges its first trials while the core is still saturated after the release (failures note, items 22 and 24). Both rows, the trim span at fast_hot and every part not built yet are listed in `signoff/pending`. The drawn DOCCII passes its own configuration with a gain error of 2.48, 2.22 and 2.73 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %), and the drawn MO-CCCA passes its own with a gain spread of 0.76, 0.67 and 0.84 % (limit 2 %); both have zero DRC errors and an LVS match.
 
-The MCU must hold rst_n low for at least 3.6 us after VDDA reaches 90 %, as the top bench does; the bias settles within 2.0 us of that point at every corner (startup bench).
+The MCU must hold rst_n low for at least 14.6 us after VDDA reaches 90 %, as the top bench does. The bias currents settle within 2.0 us of that point at every corner, but the DOCCII's and the MO-CCCA's own references charge their filter capacitors for up to 10 us (startup bench, blocks_awake_us), and a release before that latches the filter for up to 28 us (failures note, item 22).
 
 f0 is the frequency of the band-pass magnitude peak at the bp pin, with the ADC's sampling load (2 pF behind 1 kOhm) on bp, lp and hp.
 
