@@ -31,7 +31,7 @@ The findings below were already folded into the plan when design began.
      - At ss, 3.0 V, -40 C a PMOS V_SG above a vcm-level node pushes the upper devices out of saturation.
      - blocker
      - One body-tied NMOS V_GS above every vcm-level node. The DOCCII senses its upper output device through a fold, the MO-CCCA through a lifted PMOS diode.
-     - headroom bench, every corner (slow_cold: 216 mV smallest margin); row headroom
+     - headroom row, every corner (104.2, 121.8 and 71.4 mV smallest margin at tt, slow_cold and fast_hot, extracted blocks, by hand)
    * - R2
      - The ADC's sampling load on bp skews the comparator.
      - blocker
@@ -323,7 +323,7 @@ schematic unless they name the extracted DOCCII.
      - Degeneration does not fit a swinging output at slow_cold.
      - major
      - No degeneration on any swinging output. The Z+ halves keep 164 and 227 mV at ±24 uA of X current at slow_cold (conveyor cell bench).
-     - headroom row, which probes both conveyors and the MO-CCCA in their schematics
+     - headroom row, which probes both conveyors and the MO-CCCA in their extracted netlists
 
 6 Lock error
 ------------
@@ -384,7 +384,9 @@ tone; a negative error ends the search at or just above 1 MHz.
      - -0.86
      - code 28, 1001.8 kHz
 
-The whole top bench does not reach these codes yet, because the core
-saturates after the release (failures note, item 22). The lock bench was
-run before the tap pole went to 3 pF and before the blocks were extracted,
-and the crossings are not run yet for this table.
+The lock bench was run before the tap pole went to 3 pF and before the
+blocks were extracted. With both blocks extracted and the release 14.6 us
+after VDDA at 90 %, the top bench ends at code 15 (971.1 kHz) at tt, so the
+judgement flips 3 to 4.5 % below the tone (failures note, item 22), and
+the network must be set again. The crossings are not run yet for this
+table.

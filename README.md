@@ -23,7 +23,7 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-circuit bench simulates the two blocks' extracted netlists (Magic, capacitance only); the bias, the lag replicas, the trim strings, the level shifters and the comparator are simulated from their schematics. The headroom row probes the conveyors' and the amplifier's devices in their schematics, because the extraction renumbers them. The figures below name their run: the fresh-clone run of CI on this landing's second commit, or a run by hand with `signoff sim`, one bench at one corner. The fresh-clone run had not finished every bench when this was written.
+The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-circuit bench simulates the two blocks' extracted netlists (Magic, capacitance only); the bias, the lag replicas, the trim strings, the level shifters and the comparator are simulated from their schematics. The headroom row finds each probed device of the conveyors and the amplifier in their extracted netlists by its size and nets. The figures below name their run: the fresh-clone run of CI on this landing's second commit, or a run by hand with `signoff sim`, one bench at one corner. The fresh-clone run had not finished every bench when this was written.
 
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
