@@ -55,8 +55,8 @@ xmh2p x2 run  vcm vdda sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.
 
 * ---------------------------------------------------------------- tap poles
 xchp  y2  vss sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1      $ 3 pF against C2, phase margin of the high-pass loop
-xccpt cpt vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1      $ lock-phase share of the tap pole, judgement flips 0.3 to 0.9 % below the tone
-xccnt cnt vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1      $ as xccpt
+xccpt cpt vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1      $ lock-phase share of the tap pole; 32 and 40 um end the search at codes 15 and 12 at tt
+xccnt cnt vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1      $ as xccpt
 
 * ---------------------------------------------------------------- output loads
 xrlp lp vcm vss sky130_fd_pr__res_high_po W=1.41 L=85.5 mult=1  $ 20 kOhm, 200 mV peak at 10 uA
