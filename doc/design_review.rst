@@ -386,7 +386,8 @@ tone; a negative error ends the search at or just above 1 MHz.
 
 The lock bench was run before the tap pole went to 3 pF and before the
 blocks were extracted. With both blocks extracted and the release 14.6 us
-after VDDA at 90 %, the top bench ends at code 15 (971.1 kHz) at tt, so the
-judgement flips 3 to 4.5 % below the tone (failures note, item 22), and
-the network must be set again. The crossings are not run yet for this
-table.
+after VDDA at 90 %, 32 um tap MIMs ended the search at code 15 (970.6 kHz)
+at tt, so the judgement flipped 3 to 4.5 % below the tone. The tap MIMs
+are now 36 um, and the search ends at code 14 (987.4 kHz) at tt, code 2
+(992.4 kHz) at slow_cold and code 27 (988.0 kHz) at fast_hot (failures
+note, item 22). The crossings are not run yet for this table.

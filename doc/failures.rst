@@ -286,8 +286,16 @@ extracted blocks, before the trim law of item 23 and the MO-CCCA change of
 item 24). At tt the search kept code 15 although code 14 gives 987.6 kHz,
 and refused code 16, so the judgement flips between about 955 and
 971 kHz, 3 to 4.5 % below the tone, against -0.3 to -0.9 % in the lock
-bench on schematic cells. The lock network must be set again on the
+bench on schematic cells, so the lock network had to be set again on the
 extracted blocks.
+
+The tap MIMs xccpt and xccnt set the lock's phase. With the late release,
+24, 32, 36 and 40 um ended the search at codes 18, 15, 14 and 12 at tt
+(921.7, 970.6, 987.4 and 1022.0 kHz, top bench, extracted blocks). They
+are now 36 um. The fresh-clone run with 36 um ends at 987.4 kHz (code
+14) at tt, 992.4 kHz (code 2) at slow_cold, 988.0 kHz (code 27) at
+fast_hot and 981.3 to 1000.4 kHz over the 8 mismatch samples, against
+959.7 to 972.6 kHz with 32 um.
 
 23. Trim range after the extraction
 -----------------------------------

@@ -23,25 +23,27 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-circuit bench simulates the two blocks' extracted netlists (Magic, capacitance only); the bias, the lag replicas, the trim strings, the level shifters and the comparator are simulated from their schematics. The headroom row finds each probed device of the conveyors and the amplifier in their extracted netlists by its size and nets. The figures below name their run: the fresh-clone run of CI on this landing's second commit, or a run by hand with `signoff sim`, one bench at one corner. The fresh-clone run had not finished every bench when this was written.
+The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-circuit bench simulates the two blocks' extracted netlists (Magic, capacitance only); the bias, the lag replicas, the trim strings, the level shifters and the comparator are simulated from their schematics. The headroom row finds each probed device of the conveyors and the amplifier in their extracted netlists by its size and nets. The figures below name their run. Run A is a fresh-clone run of CI on the commit before the lock's tap MIMs went from 32 to 36 um, which changes only the lock path. Run B is a fresh-clone run on the commit with 36 um tap MIMs, of which the top bench is quoted. Runs by hand use `signoff sim`, one bench at one corner.
 
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| untrimmed band-pass Q | 0.88 to 1.12 | 1.025 (0.989 to 1.069 over 30 mismatch samples) | 1.079 | 0.933 | fresh-clone run, ac bench |
-| largest f0 step (%) | at most 1.8 | 1.721 | 1.731 (by hand) | 1.711 | fresh-clone run, trim bench (slow_cold by hand) |
-| trim spans (%) | at least +25 and at most -25 | +26.45 / -25.03 | +26.44 / -25.13 (by hand) | +26.60 / -24.98 (missed) | fresh-clone run, trim bench (slow_cold by hand) |
-| dynamic range (dB) | at least 58 | 65.2 | 65.0 | 65.0 | fresh-clone run, dr bench |
-| bias settling after VDDA at 90 % (us) | at most 10 | 1.40 | 1.99 | 0.86 | fresh-clone run, startup bench |
-| phase margin, codes 0, 14, 31 (deg) | at least 45 | 58.0 / 46.9 / 34.6 (missed) | 62.0 / 53.5 / 44.8 (missed) | 58.0 / 42.8 / 23.9 (missed) | fresh-clone run, stab bench |
-| f0 after calibration (kHz) | 970 to 1030 | 954.9, code 16 (missed) | 1021.5, code 0 | 959.6, code 29 (missed) | fresh-clone run, top bench |
-| f0 after calibration, 8 mismatch samples at tt (kHz) | 970 to 1030 | 941.5 to 968.2 in samples 1 to 5 (missed) | | | fresh-clone run, top bench |
-| calibration time (us) | at most 48 | 28.75 | 28.75 | 28.75 | fresh-clone run, top bench |
-| band-pass THD, 10 uA at 1 MHz (dBc) | at most -40 | -60.3 | -51.3 | -55.3 | fresh-clone run, top bench |
-| VDDA current from the transient (uA) | at most 400 at tt | 356.2 | 277.7 | 408.6 | fresh-clone run, top bench |
+| untrimmed band-pass Q | 0.88 to 1.12 | 1.021 (0.982 to 1.068 over 30 mismatch samples) | 1.075 | 0.928 | run A, ac bench |
+| untrimmed f0 (kHz) | | 987.4 | 807.8 | 1236.2 | run A, ac bench |
+| largest f0 step (%) | at most 1.8 | 1.754 | 1.765 | 1.744 | by hand, trim bench |
+| trim spans (%) | at least +25 and at most -25 | +27.1 / -25.48 | +27.12 / -25.58 | +27.30 / -25.43 | by hand, trim bench |
+| phase margin, codes 0, 14, 31 (deg) | at least 45 | 66.9 / 58.3 / 50.4 | 67.1 / 59.7 / 53.1 | 70.7 / 59.7 / 49.8 | run A, stab bench |
+| bias settling after VDDA at 90 % (us) | at most 10 | 2.07 | 2.73 | 1.36 | run A, startup bench |
+| smallest device margin (mV) | at least 50 | 104.2 | 121.8 | 71.4 | run A, headroom command |
+| f0 after calibration (kHz) | 970 to 1030 | 987.4, code 14 | 992.4, code 2 | 988.0, code 27 | run B, top bench |
+| f0 after calibration, 8 mismatch samples at tt (kHz) | 970 to 1030 | 981.3 to 1000.4 | | | run B, top bench |
+| calibration time (us) | at most 48 | 28.75 | 28.75 | 28.75 | run B, top bench |
+| band-pass THD, 10 uA at 1 MHz (dBc) | at most -40 | -59.0 | -50.6 | -54.8 | run B, top bench |
+| VDDA current from the transient (uA) | at most 400 at tt | 384.1 | 330.9 | 439.4 | run B, top bench |
+| comparator offset sigma, 30 samples (mV) | at most 3 | 2.15 | | | run A, comp bench |
 
-The phase margin at code 31 falls below 45 deg at every corner (54.6 to 23.9 deg at fast_hot) when the MO-CCCA's extracted netlist replaces its schematic, and the calibration judges its first trials while the core is still saturated after the release (failures note, items 22 and 24). Both rows, the trim span at fast_hot and every part not built yet are listed in `signoff/pending`. The drawn DOCCII passes its own configuration with a gain error of 2.48, 2.22 and 2.73 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %), and the drawn MO-CCCA passes its own with a gain spread of 0.76, 0.67 and 0.84 % (limit 2 %); both have zero DRC errors and an LVS match.
+The dynamic range (limit 58 dB) was last seen at 65.2, 65.0 and 65.0 dB in the previous landing's fresh-clone run, before the MO-CCCA's input loop bias was doubled, and has not been seen since; both fresh-clone runs above were made side by side on one machine, and in run A its three runs and the trim bench at slow_cold outlasted their 60-minute time-out. The drawn DOCCII passes its own configuration with a gain error of 2.48, 2.22 and 2.73 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %), and the drawn MO-CCCA passes its own with a gain spread of 0.72, 0.64 and 0.78 % (limit 2 %); both have zero DRC errors and an LVS match, and both configurations gave SIGNOFF PASS on this commit's blocks (signoff run by hand). Every part not built yet is listed in `signoff/pending`.
 
-The MCU must hold rst_n low for at least 14.6 us after VDDA reaches 90 %, as the top bench does. The bias currents settle within 2.0 us of that point at every corner, but the DOCCII's and the MO-CCCA's own references charge their filter capacitors for up to 10 us (startup bench, blocks_awake_us), and a release before that latches the filter for up to 28 us (failures note, item 22).
+The MCU must hold rst_n low for at least 14.6 us after VDDA reaches 90 %, as the top bench does. The bias currents settle within 2.8 us of VDDA at 90 % at every corner (run A), but the DOCCII's and the MO-CCCA's own references charge their filter capacitors for up to 10 us (startup bench, blocks_awake_us), and a release before that latches the filter for up to 28 us (failures note, item 22).
 
 f0 is the frequency of the band-pass magnitude peak at the bp pin, with the ADC's sampling load (2 pF behind 1 kOhm) on bp, lp and hp.
 
