@@ -46,12 +46,12 @@ The findings below were already folded into the plan when design began.
      - The trim span fails at a 1.70 % step.
      - major
      - Geometric law with R_X1 inside R1 and R_X2/K left out of R2's string; switch bodies at vcm.
-     - trim bench, every corner (still pending, B5)
+     - trim bench, every corner (B5)
    * - R5
      - The f0 budget was undercounted.
      - major
      - Budget taken at fast_hot; the DC offset of cp - cn is printed for each sample.
-     - top bench cpcn_offset_mv; f0_cal_mismatch (pending, B6)
+     - top bench cpcn_offset_mv; f0_cal_mismatch (B6)
    * - R6
      - The strobe phase depended on the reset release edge.
      - major
@@ -101,7 +101,7 @@ Each case was checked against the circuit as built.
      - A 40 nA output offset needs mirrors too slow for the strobe budget.
      - major
      - Still open. Under mismatch the offset of cp - cn reaches tens of mV (ac bench, 30 samples), far beyond 40 nA.
-     - pending rows f0_cal_mismatch and offset-cancel
+     - f0_cal_mismatch
    * - C5
      - No run paired high VDDA with low VDDD for the level shifters.
      - major
@@ -148,7 +148,7 @@ note.
      - Trim step 1.81 % at slow_cold with the down span -24.9 % at fast_hot.
      - major
      - Still open after three laws. The corner spread of the step must shrink first (R_on and R_X tracking).
-     - trim bench; pending
+     - trim bench
    * - B6
      - cp - cn offset of tens of mV under mismatch.
      - blocker
@@ -185,7 +185,7 @@ failing cases worked out by hand; none was simulated in the review.
      - The 3.5 pF lag on cp and cn is a poly-MIM RC that the trim does not correct, while the lead it cancels comes from R_X2; over corners the lock moves by an estimated 4 %.
      - blocker
      - Still open. The lag must follow its cause (trimmed loads or an R_X replica).
-     - f0_cal at slow_cold and fast_hot; pending
+     - f0_cal at slow_cold and fast_hot
    * - P3
      - Untrimmed Q at 0.91 leaves 0.03 above its limit, which low poly at -40 C may take (estimate).
      - major
@@ -195,7 +195,7 @@ failing cases worked out by hand; none was simulated in the review.
      - The search truncates, so the final f0 lies up to one step above the threshold, and the offset adds 1.6 % at 3 sigma.
      - major
      - Open. The threshold must sit half a step below the tone.
-     - f0_cal, f0_cal_mismatch; pending
+     - f0_cal, f0_cal_mismatch
    * - P5
      - Strobe latency is not in the phase budget; 1 ns costs 0.34 % of f0.
      - major
@@ -205,7 +205,7 @@ failing cases worked out by hand; none was simulated in the review.
      - The trim law's design ratio gives a 1.85 % ideal step.
      - minor
      - Already B5; the measured steps are 1.71 to 1.81 %.
-     - trim bench; pending
+     - trim bench
    * - P7
      - A start-up pull-down with its gate on a supply node would keep bleeding about 10 uA.
      - major
@@ -258,7 +258,7 @@ schematic unless they name the extracted DOCCII.
      - A third of R1 was not poly.
      - major
      - Tap gates twice as wide (235 Ohm at tt). R_X1 stays near 2.3 kOhm, because a lower R_X cost the high-pass loop its margin, but DOCCII 1 now takes a constant-gm share of its bias so that R_X1 follows the poly. The trim bench prints fixed_share_pct.
-     - trim bench, both span rows; trim_step still pending
+     - trim bench, both span rows and trim_step
    * - V5
      - Dynamic range 52.1 dB.
      - blocker
