@@ -23,14 +23,14 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-circuit bench simulates the two blocks' extracted netlists (Magic, capacitance only); the bias, the lag replicas, the trim strings, the level shifters and the comparator are simulated from their schematics. The headroom row finds each probed device of the conveyors and the amplifier in their extracted netlists by its size and nets. The figures below name their run. Run A is a fresh-clone run of CI on the commit before the lock's tap MIMs went from 32 to 36 um, which changes only the lock path. Run B is a fresh-clone run on the commit with 36 um tap MIMs, of which the top bench is quoted. Runs by hand use `signoff sim`, one bench at one corner.
+The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-circuit bench simulates the two blocks' extracted netlists (Magic, capacitance only); the bias, the lag replicas, the trim strings, the level shifters and the comparator are simulated from their schematics. The headroom row finds each probed device of the conveyors and the amplifier in their extracted netlists by its size and nets. The figures below name their run. Run A is a fresh-clone run of CI on the commit before the lock's tap MIMs went from 32 to 36 um, which changes only the lock path. Run B is a fresh-clone run on the commit with 36 um tap MIMs, of which the top and trim benches are quoted. Runs by hand use `signoff sim`, one bench at one corner.
 
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | untrimmed band-pass Q | 0.88 to 1.12 | 1.021 (0.982 to 1.068 over 30 mismatch samples) | 1.075 | 0.928 | run A, ac bench |
 | untrimmed f0 (kHz) | | 987.4 | 807.8 | 1236.2 | run A, ac bench |
-| largest f0 step (%) | at most 1.8 | 1.754 | 1.765 | 1.744 | by hand, trim bench |
-| trim spans (%) | at least +25 and at most -25 | +27.1 / -25.48 | +27.12 / -25.58 | +27.30 / -25.43 | by hand, trim bench |
+| largest f0 step (%) | at most 1.8 | 1.754 | 1.765 | 1.743 | run B, trim bench |
+| trim spans (%) | at least +25 and at most -25 | +27.12 / -25.47 | +27.12 / -25.57 | +27.26 / -25.41 | run B, trim bench |
 | phase margin, codes 0, 14, 31 (deg) | at least 45 | 66.9 / 58.3 / 50.4 | 67.1 / 59.7 / 53.1 | 70.7 / 59.7 / 49.8 | run A, stab bench |
 | bias settling after VDDA at 90 % (us) | at most 10 | 2.07 | 2.73 | 1.36 | run A, startup bench |
 | smallest device margin (mV) | at least 50 | 104.2 | 121.8 | 71.4 | run A, headroom command |
