@@ -41,7 +41,7 @@ The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-c
 | VDDA current from the transient (uA) | at most 400 at tt | 384.1 | 330.9 | 439.4 | run B, top bench |
 | comparator offset sigma, 30 samples (mV) | at most 3 | 2.15 | | | run A, comp bench |
 
-The dynamic range (limit 58 dB) was last seen at 65.2, 65.0 and 65.0 dB in the previous landing's fresh-clone run, before the MO-CCCA's input loop bias was doubled, and has not been seen since; both fresh-clone runs above were made side by side on one machine, and in run A its three runs and the trim bench at slow_cold outlasted their 60-minute time-out, which is now 90 minutes for the top, trim and dr benches. The drawn DOCCII passes its own configuration with a gain error of 2.48, 2.22 and 2.73 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %), and the drawn MO-CCCA passes its own with a gain spread of 0.72, 0.64 and 0.78 % (limit 2 %); both have zero DRC errors and an LVS match, and both configurations gave SIGNOFF PASS on this commit's blocks (signoff run by hand). Every part not built yet is listed in `signoff/pending`.
+The dynamic range (limit 58 dB) is 65.0, 64.7 and 64.4 dB at tt, slow_cold and fast_hot (run B, dr bench). Both fresh-clone runs were made side by side on one machine, and in run A the dr bench and the trim bench at slow_cold outlasted their 60-minute time-out, which is now 90 minutes for the top, trim and dr benches. The drawn DOCCII passes its own configuration with a gain error of 2.48, 2.22 and 2.73 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %), and the drawn MO-CCCA passes its own with a gain spread of 0.72, 0.64 and 0.78 % (limit 2 %); both have zero DRC errors and an LVS match, and both configurations gave SIGNOFF PASS on this commit's blocks (signoff run by hand). Every part not built yet is listed in `signoff/pending`.
 
 The MCU must hold rst_n low for at least 14.6 us after VDDA reaches 90 %, as the top bench does. The bias currents settle within 2.8 us of VDDA at 90 % at every corner (run A), but the DOCCII's and the MO-CCCA's own references charge their filter capacitors for up to 10 us (startup bench, blocks_awake_us), and a release before that latches the filter for up to 28 us (failures note, item 22).
 
