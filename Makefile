@@ -30,10 +30,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # ---------------------------------------------------------------- layouts
-# Each script draws its block in Magic and writes the GDS named by GDS_OUT.
+# Each script draws its block in Magic and writes the GDS named by GDS_OUT;
+# both source the drawing steps they share from layout/shared.
 gds: $(GDS)
 
-$(BUILD)/gds/%.gds: layout/%.tcl
+$(BUILD)/gds/%.gds: layout/%.tcl layout/shared/draw.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && GDS_OUT=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null
 	@test -s $@ || { echo "magic wrote no GDS for $<"; exit 1; }

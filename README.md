@@ -63,7 +63,7 @@ The repository is organised as follows.
 | folder | content |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, and gen_trim.tcl, which types out the regular trim strings |
-| layout/ | Magic Tcl scripts that draw the DOCCII (docc.tcl) and the MO-CCCA (mocca.tcl); the GDS is built into build/gds |
+| layout/ | Magic Tcl scripts that draw the DOCCII (docc.tcl) and the MO-CCCA (mocca.tcl), with the drawing rules and steps both use in shared/draw.tcl; the GDS is built into build/gds |
 | spice/ | hand-written SPICE above the leaf cells (comparator, biquad_core, biquad) and the generated trim.spice |
 | rtl/ | cal_search.sv, the search logic, and its d_cosim wrapper |
 | benches/ | ngspice testbenches of the sign-off rows, and crossings.toml for the range crossings run by hand (make crossings); benches/cell/ holds each leaf cell's own bench |
