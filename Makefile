@@ -72,16 +72,21 @@ check: all
 	@tail -n 1 $(BUILD)/test.log
 
 # Block benches at the crossings of the ranges, outside CI; the logs go
-# into the design review by hand.
+# into the design review by hand. The DOCCII and the MO-CCCA are simulated
+# from their extracted layouts, as in the sign-off.
 CROSS_BENCHES := ac trim comp stab startup headroom lsx
+CROSS_CORNERS := ss_hv_cold ff_lv_hot ss_rclow_cold ss_rclow_hot ff_rchigh_cold ff_rchigh_hot
 
 crossings: all
 	@mkdir -p $(BUILD)/crossings
-	for bench in $(CROSS_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --samples 0 | tee $(BUILD)/crossings/$$bench.log || exit 1; \
-	done
+	signoff extract signoff/biquad.toml docc mocca
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	        --out $(BUILD)/crossings/$$bench.$$corner | tee $(BUILD)/crossings/$$bench.$$corner.log || exit 1; \
+	done; done
 	for corner in ss_rclow_cold ff_rchigh_hot; do \
-	    signoff sim benches/crossings.toml top --corner $$corner --samples 0 | tee $(BUILD)/crossings/top.$$corner.log || exit 1; \
+	    signoff sim benches/crossings.toml top --corner $$corner --samples 0 -j 1 \
+	        --out $(BUILD)/crossings/top.$$corner | tee $(BUILD)/crossings/top.$$corner.log || exit 1; \
 	done
 
 # f0 before and after the start-up trim at typical

@@ -83,13 +83,47 @@ csambp bp_s 0 2p
 rsamhp hp hp_s 1k
 csamhp hp_s 0 2p
 
+* ---------------------------------------------------------------- K of a second MO-CCCA
+* A stand-alone MO-CCCA, fed as in the mocca bench (IA 2 uA, IB 4 uA, input
+* from 1 MOhm and 2 pF, five outputs into 20 kOhm to its own vcm), gives K
+* at 1 kHz (its DC value) and at 1 MHz. It shares only the ideal vdda with
+* the IP, so one AC sweep with both inputs at 1 serves both.
+vkcm  kcm  0 dc 1.65
+vkhold khold 0 dc 0
+ikia  kia  0 dc 2u
+rkia  kia  0 10meg
+ikib  kib  0 dc 4u
+rkib  kib  0 10meg
+ikin  0    ksrc dc 0 ac 1
+rksrc ksrc kcm 1meg
+cksrc ksrc 0 2p
+vkin  ksrc kin dc 0
+xk vdda 0 khold kcm kia kib kin ko1 ko2 ko3 ko4 ko5 mocca
+vko1 km1 ko1 dc 0
+rko1 km1 kcm 20k
+vko2 km2 ko2 dc 0
+rko2 km2 kcm 20k
+vko3 km3 ko3 dc 0
+rko3 km3 kcm 20k
+vko4 km4 ko4 dc 0
+rko4 km4 kcm 20k
+vko5 km5 ko5 dc 0
+rko5 km5 kcm 20k
+
 .control
 set num_threads=1
-save v(bp) v(xdut.xcore.cpl) v(xdut.xcore.cnl)
+save v(bp) v(xdut.xcore.cpl) v(xdut.xcore.cnl) i(vkin) i(vko1) i(vko2) i(vko3) i(vko4) i(vko5)
 op
 let cpcn_offset_mv = (v(xdut.xcore.cpl) - v(xdut.xcore.cnl)) * 1e3
 echo "cpcn_offset_mv = $&cpcn_offset_mv"
-ac dec 300 200k 5meg
+* 1 kHz to 5 MHz: the IP's band-pass from 200 kHz up, and K
+ac dec 300 1k 5meg
 wrdata ac.dat v(bp)
+* K as the mean of the five output gains, o5 negated (as in the mocca
+* bench); point 0 is 1 kHz
+let k = abs((i(vko1) + i(vko2) + i(vko3) + i(vko4) - i(vko5)) / (5 * i(vkin)))
+let k_dc = k[0]
+echo "k_dc = $&k_dc"
+meas ac k_1mhz find k at=1meg
 .endc
 .end

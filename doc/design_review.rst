@@ -179,8 +179,8 @@ failing cases worked out by hand; none was simulated in the review.
    * - P1
      - With the search ending at code 18 at tt, fast passives at -40 C with R_X at 1.6 kOhm need f0 lowered by 37 %, beyond code 31.
      - blocker
-     - R14 raised from 8.24 to 8.69 kOhm, so the untrimmed f0 at tt is 1017 kHz and the search centres near code 15. The crossings of passives against transistors are not run yet (pending).
-     - top bench at every corner; pending row crossings
+     - R14 raised from 8.24 to 8.69 kOhm, so the untrimmed f0 at tt is 1017 kHz and the search centres near code 15. At the crossings (section 7) the untrimmed f0 runs from 775 to 1280 kHz and the search ends at codes 1 and 28, within range.
+     - top bench at every corner; top bench at two crossings (section 7)
    * - P2
      - The 3.5 pF lag on cp and cn is a poly-MIM RC that the trim does not correct, while the lead it cancels comes from R_X2; over corners the lock moves by an estimated 4 %.
      - blocker
@@ -189,8 +189,8 @@ failing cases worked out by hand; none was simulated in the review.
    * - P3
      - Untrimmed Q at 0.91 leaves 0.03 above its limit, which low poly at -40 C may take (estimate).
      - major
-     - Open until the crossings are run.
-     - q_untrimmed, every corner; pending row crossings
+     - Confirmed at the crossings: Q reads 0.844 at ss with low R and C at 85 C and 1.141 at ff with high R and C at -40 C (section 7; failures note, item 26). Open, pending row crossing-q.
+     - q_untrimmed, every corner; ac bench at the crossings
    * - P4
      - The search truncates, so the final f0 lies up to one step above the threshold, and the offset adds 1.6 % at 3 sigma.
      - major
@@ -252,7 +252,7 @@ schematic unless they name the extracted DOCCII.
    * - V3
      - K sat on compression; the worst of 30 samples gave Q 0.832.
      - major
-     - No shifter and no bypass capacitor, so K is flat to 1 % up to 20 MHz (1.745 at 10 kHz, 1.762 at 1 MHz). K follows IB/IA only with a slope of 0.22, since the device ratio sets it (pending row k-law).
+     - No shifter and no bypass capacitor, so K is flat to 1 % up to 20 MHz (1.745 at 10 kHz, 1.762 at 1 MHz, schematic). The ac bench prints K at 1 kHz and at 1 MHz from a second MO-CCCA fed as in the mocca bench: 1.744 and 1.746 at tt (by hand, extracted MO-CCCA). K follows IB/IA only with a slope of 0.22, since the device ratio sets it (pending row k-law).
      - q_untrimmed, q_untrimmed_mismatch; mocca bench; pending k-law
    * - V4
      - A third of R1 was not poly.
@@ -390,4 +390,130 @@ after VDDA at 90 %, 32 um tap MIMs ended the search at code 15 (970.6 kHz)
 at tt, so the judgement flipped 3 to 4.5 % below the tone. The tap MIMs
 are now 36 um, and the search ends at code 14 (987.4 kHz) at tt, code 2
 (992.4 kHz) at slow_cold and code 27 (988.0 kHz) at fast_hot (failures
-note, item 22). The crossings are not run yet for this table.
+note, item 22). At the crossings the search ends as given in section 7.
+
+7 Crossings
+-----------
+
+Each block's shortest bench ran once at the six crossings of the
+specification's ranges (make crossings, by hand, on the blocks of commit
+6e33bfb, whose GDS the reorganised layout scripts of d2b7275 draw again
+unchanged; the DOCCII and the MO-CCCA extracted, every other block
+schematic). The
+crossings are: ss, 3.6 V, -40 C with high R and C (ss_hv_cold); ff, 3.0 V,
+85 C with low R and C (ff_lv_hot); ss, 3.0 V with low R and C at -40 C and
+85 C (ss_rclow_cold, ss_rclow_hot); ff, 3.6 V with high R and C at -40 C
+and 85 C (ff_rchigh_cold, ff_rchigh_hot). The logic supply is 1.62 V on ss
+and 1.98 V on ff. A figure outside its row's limit is marked "miss".
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - untrimmed f0 (kHz)
+     - Q
+     - largest step (%)
+     - spans up / down (%)
+     - phase margin, codes 0 / 14 / 31 (deg)
+   * - ss_hv_cold
+     - 829.3
+     - 1.108
+     - 1.799
+     - +27.97 / -26.06
+     - 60.0 / 53.9 / 48.9
+   * - ff_lv_hot
+     - 1207.5
+     - 0.900
+     - 1.715
+     - +26.67 / -25.03
+     - 75.1 / 64.0 / 53.5
+   * - ss_rclow_cold
+     - 1280.1
+     - 0.996
+     - 1.709
+     - +26.30 / -24.89 (miss)
+     - 72.9 / 62.5 / 52.7
+   * - ss_rclow_hot
+     - 1181.8
+     - 0.844 (miss)
+     - 1.691
+     - +26.30 / -24.72 (miss)
+     - 81.4 / 70.6 / 59.8
+   * - ff_rchigh_cold
+     - 838.0
+     - 1.141 (miss)
+     - 1.813 (miss)
+     - +28.29 / -26.25
+     - 55.2 / 50.1 / 45.8
+   * - ff_rchigh_hot
+     - 775.0
+     - 1.038
+     - 1.781
+     - +27.55 / -25.81
+     - 65.0 / 58.2 / 52.2
+
+The other benches at the same crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - headroom (mV)
+     - start-up settle (us)
+     - blocks awake (us after VDDA at 90 %)
+     - comparator offset, no mismatch (mV)
+     - level shifter rise / fall (ns)
+   * - ss_hv_cold
+     - 96.1
+     - 2.62
+     - 10.7
+     - 0.09
+     - 0.77 / 0.96
+   * - ff_lv_hot
+     - 104.6
+     - 1.65
+     - 7.3
+     - -0.30
+     - 0.86 / 0.85
+   * - ss_rclow_cold
+     - 122.1
+     - 2.30
+     - 7.8
+     - 0.09
+     - 0.94 / 1.04
+   * - ss_rclow_hot
+     - 101.1
+     - 1.95
+     - 7.6
+     - 0.09
+     - 1.14 / 1.18
+   * - ff_rchigh_cold
+     - 115.4
+     - 2.28
+     - 10.6
+     - 0.09
+     - 0.59 / 0.64
+   * - ff_rchigh_hot
+     - 70.9
+     - 1.71
+     - 10.8
+     - 0.09
+     - 0.72 / 0.77
+
+The top bench ran at the two passive crossings that stretch the trim
+range most. At ss_rclow_cold the untrimmed f0 is 1280.1 kHz and the
+search ends at code 28, 1011.6 kHz (code 29 gives 994.7 kHz, so the
+judgement flips between -0.5 and +1.2 % of the tone); THD -51.4 dBc, VDDA
+current 348.1 uA. At ff_rchigh_hot the untrimmed f0 is 775.0 kHz and the
+search ends at code 1, 971.6 kHz (code 2 gives 954.9 kHz, so the flip
+lies between -4.5 and -2.8 %); THD -57.5 dBc, VDDA current 415.2 uA.
+Both meet f0_cal, the second by 1.6 kHz: at that crossing the lock sits
+lower than at fast_hot (between -2.9 and -1.2 %), because the lag cell
+follows R_X2 C2 while the poly that sets most of the pole moves the other
+way.
+
+The misses have one cause, the transistors' share of R1 and R2 (failures
+note, item 26). They stand in the pending list as crossing-q and
+crossing-trim; no row of biquad.toml was added for them, because its
+corners come from the locked limits and carry no separate R and C corner.
+

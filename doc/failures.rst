@@ -357,3 +357,37 @@ taken by the command, and the deck runs on signoff's netlist, in which
 each probed device is found by its size and nets, because Magic numbers
 the devices of a drawn block. The row reads 133.6 mV at slow_cold
 (headroom bench by hand, extracted blocks).
+
+26. Rows missed at the crossings of passives against transistors
+-----------------------------------------------------------------
+
+The block benches were run once at the six crossings of the specification's
+ranges, with both conveyors and the MO-CCCA extracted (make crossings, by
+hand; figures in the design review, section 7). Every block works at every
+crossing, but three rows miss where poly and MIM move against the
+transistors:
+
+- untrimmed Q reads 0.844 at ss, 3.0 V, 85 C with low R and C, and 1.141
+  at ff, 3.6 V, -40 C with high R and C (ac bench; limits 0.88 and 1.12);
+- the largest trim step reads 1.813 % at ff with high R and C at -40 C
+  (trim bench; limit 1.8 %);
+- the downward span reads -24.89 % and -24.72 % at ss with low R and C at
+  -40 C and at 85 C (trim bench; limit -25 %).
+
+Cause: R_X of the two conveyors and the trim gates' R_on are 37 to 43 % of
+R1 and R2 at these crossings (the trim bench's fixed_share_pct), against
+the 18 % that the plan asked for. That share follows the transistors and
+the bias, not the poly, so where the poly moves one way and the
+transistors the other, the R_X share of each resistor changes: R_X1 takes
+a constant-gm share of its bias and follows the poly, R_X2 does not, so
+the ratio that sets Q moves with it, and the f0 step per code scales with
+the poly's share. A trim law cannot serve both ends: the step spreads
+from 1.69 to 1.81 % over the crossings (7 %), while the window between
+the downward span and the largest step is 1.707 to 1.8 % (5.4 %).
+
+Fix, not made yet: a lower R_X in both conveyors (about a third of the
+present value, by a larger X-stage current or gm/Id) and the same
+constant-gm share in R_X2 as in R_X1. A lower R_X2 cost the high-pass
+loop its margin before (item 8), so the MO-CCCA's regulation loop and the
+tap pole must be re-centred with it. Until then the three rows at these
+crossings stand in the pending list.

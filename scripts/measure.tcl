@@ -593,20 +593,27 @@ proc measure::selected_code {path threshold} {
 
 # Instances of one subcircuit in a SPICE netlist: a dict from the lower-case
 # instance name to its nets, its model and its w and l. Continuation lines
-# are joined first. A missing file or subcircuit is an error.
-proc measure::subckt_devices {path cell} {
+# are joined first. A subcircuit that the file does not hold is looked for
+# in the files it names on .include lines (relative to its own folder), up
+# to four levels down. A missing file or subcircuit is an error.
+proc measure::subckt_devices {path cell {depth 0}} {
     if {![file readable $path]} {
         error "no netlist $path"
     }
     set channel [open $path r]
-    set text [string tolower [read $channel]]
+    set text [read $channel]
     close $channel
     regsub -all {\n\+} $text " " text
 
     set devices {}
     set inside 0
+    set includes {}
     foreach line [split $text "\n"] {
-        set fields [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            lappend includes [file join [file dirname $path] $name]
+            continue
+        }
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq $cell} {
             set inside 1
             continue
@@ -634,6 +641,16 @@ proc measure::subckt_devices {path cell} {
             }
         }
         dict set devices [lindex $fields 0] [dict create nets $nets model $model size $size]
+    }
+    if {$depth < 4} {
+        foreach include $includes {
+            if {![catch {measure::subckt_devices $include $cell [expr {$depth + 1}]} found]} {
+                return $found
+            }
+            if {![string match "*holds no subcircuit*" $found]} {
+                error "$path: $found"
+            }
+        }
     }
     error "$path holds no subcircuit $cell"
 }

@@ -132,6 +132,9 @@ fails device_unnamed_net {measure::extracted_device $drawn $extracted pair XMe} 
 fails device_unknown {measure::extracted_device $drawn $extracted pair XMz} "*no device xmz in pair"
 fails device_no_cell {measure::extracted_device $drawn $extracted nocell XMa} "*no subcircuit nocell"
 fails device_no_file {measure::extracted_device $drawn [file join $cases missing.spice] pair XMa} "no netlist *"
+check device_through_include {[measure::extracted_device $drawn [file join $cases devices_included.spice] pair XMb] eq "x2"}
+fails device_include_no_cell {measure::subckt_devices [file join $cases devices_included.spice] nocell} "*devices_included.spice holds no subcircuit nocell"
+fails device_include_missing {measure::extracted_device $drawn [file join $cases devices_include_missing.spice] pair XMa} "*no netlist *devices_nowhere.spice"
 
 # ---------------------------------------------------------------- bad input
 fails missing_table {measure::read_table [file join $cases nothing.dat] 3} "no table*"

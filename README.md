@@ -43,6 +43,8 @@ The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-c
 
 The dynamic range (limit 58 dB) is 65.0, 64.7 and 64.4 dB at tt, slow_cold and fast_hot (run B, dr bench). Both fresh-clone runs were made side by side on one machine, and in run A the dr bench and the trim bench at slow_cold outlasted their 60-minute time-out, which is now 90 minutes for the top, trim and dr benches. The drawn DOCCII passes its own configuration with a gain error of 2.48, 2.22 and 2.73 % at tt, slow_cold and fast_hot on the extracted netlist (limit 3 %), and the drawn MO-CCCA passes its own with a gain spread of 0.72, 0.64 and 0.78 % (limit 2 %); both have zero DRC errors and an LVS match, and both configurations gave SIGNOFF PASS on this commit's blocks (signoff run by hand). Every part not built yet is listed in `signoff/pending`.
 
+At the six crossings of the specification's ranges (make crossings, by hand, extracted blocks; design review, section 7) every block works and the top bench calibrates at both passive crossings it ran (1011.6 kHz at ss with low R and C at -40 C, 971.6 kHz at ff with high R and C at 85 C). Three rows miss there: untrimmed Q reads 0.844 and 1.141, the largest trim step 1.813 % and the downward span -24.72 % at the worst crossings. Their common cause is the transistors' share of R1 and R2 (failures note, item 26); they stand in `signoff/pending` as crossing-q and crossing-trim. The ac bench also prints K at 1 kHz and at 1 MHz from a second MO-CCCA fed as in its own bench: 1.744 and 1.746 at tt (by hand, extracted).
+
 The MCU must hold rst_n low for at least 14.6 us after VDDA reaches 90 %, as the top bench does. The bias currents settle within 2.8 us of VDDA at 90 % at every corner (run A), but the DOCCII's and the MO-CCCA's own references charge their filter capacitors for up to 10 us (startup bench, blocks_awake_us), and a release before that latches the filter for up to 28 us (failures note, item 22).
 
 f0 is the frequency of the band-pass magnitude peak at the bp pin, with the ADC's sampling load (2 pF behind 1 kOhm) on bp, lp and hp.
