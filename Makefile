@@ -11,12 +11,13 @@ BUILD      := build
 CELLS      := docc mocca bias ls comp lag trim_r1 trim_r2 trim_rc
 NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM      := $(BUILD)/cosim/cal_search.vvp
+MODEL      := $(BUILD)/model/model_tb.vvp
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS        := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists cosim gds generated test signoff calibrate crossings check clean
+.PHONY: all netlists cosim model gds generated test signoff calibrate crossings plots check flow logic reset clean
 
-all: netlists cosim gds
+all: netlists cosim model gds
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -49,6 +50,26 @@ generated:
 cosim: $(COSIM)
 
 $(COSIM): rtl/cal_search.sv rtl/cal_search_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# ---------------------------------------------------------------- flow
+# The stock ORFS flow of the search logic, then its slacks, routing
+# violations and strobe and sample delays; RTL=FILE runs another source.
+flow:
+	@mkdir -p $(BUILD)/flow
+	tclsh scripts/flow_run.tcl $(BUILD)/flow $(RTL)
+
+# Self-checking bench around the model and the reset test, both in Icarus
+logic reset:
+	signoff sim signoff/biquad.toml $@ --corner tt --samples 0 -j 1 --out $(BUILD)/sim/$@
+
+# ---------------------------------------------------------------- real-number model
+# The model bench compiles its own copy in its run folder; this one only
+# catches a model that no longer elaborates.
+model: $(MODEL)
+
+$(MODEL): model/model_tb.sv model/biquad_model.sv rtl/cal_search.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
@@ -88,6 +109,12 @@ crossings: all
 	    signoff sim benches/crossings.toml top --corner $$corner --samples 0 -j 1 \
 	        --out $(BUILD)/crossings/top.$$corner | tee $(BUILD)/crossings/top.$$corner.log || exit 1; \
 	done
+
+# Datasheet curves from the last whole sign-off run of the biquad; gnuplot
+# comes from Debian.
+plots:
+	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	tclsh scripts/plots.tcl $(BUILD)/signoff/biquad/spec doc
 
 # f0 before and after the start-up trim at typical
 calibrate: all

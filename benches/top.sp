@@ -54,12 +54,20 @@ rsync sync_src tone_sync 50
 vrst rst_src 0 dc 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vdd_logic})
 rrst rst_src rst_n 50
 
+* MCU requests held low: no restart, no code override, override code 0
+vrestart restart_src 0 dc 0
+rrestart restart_src restart 50
+voverride override_src 0 dc 0
+roverride override_src override_en 50
+vocode ocode_src 0 dc 0
+rocode ocode_src ocode 50
+
 * ---------------------------------------------------------------- search logic through d_cosim
 .model to_logic adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=60p fall_delay=60p
 .model from_logic dac_bridge out_low=0 out_high={vdd_logic} t_rise=150p t_fall=150p
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_search.vvp"]
-ain [clk rst_n tone_sync decision] [dclk drst dsync ddec] to_logic
-alogic [dclk drst dsync ddec] [dsample dstrobe ddone dc4 dc3 dc2 dc1 dc0 dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] search
+ain [clk rst_n tone_sync decision restart override_en ocode ocode ocode ocode ocode] [dclk drst dsync ddec drestart doverride docode4 docode3 docode2 docode1 docode0] to_logic
+alogic [dclk drst dsync ddec drestart doverride docode4 docode3 docode2 docode1 docode0] [dsample dstrobe ddone dmissing dat0 dat31 dc4 dc3 dc2 dc1 dc0 dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] search
 aout [dsample dstrobe ddone dc4 dc3 dc2 dc1 dc0] [asample astrobe done c4 c3 c2 c1 c0] from_logic
 asel [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] [asel31 asel30 asel29 asel28 asel27 asel26 asel25 asel24 asel23 asel22 asel21 asel20 asel19 asel18 asel17 asel16 asel15 asel14 asel13 asel12 asel11 asel10 asel9 asel8 asel7 asel6 asel5 asel4 asel3 asel2 asel1 asel0] from_logic
 

@@ -173,6 +173,108 @@ proc measure::bandpass {rows} {
         peak_db $peak_db in_phase $in_phase]
 }
 
+# Frequency where the phase first falls through zero, interpolated in log
+# f, with the magnitude there. Rows hold frequency, real and imaginary part.
+proc measure::in_phase {rows} {
+    set freqs [column $rows 0]
+    set res [column $rows 1]
+    set ims [column $rows 2]
+    set phases [unwrapped_phase $res $ims]
+    for {set i 0} {$i < [llength $freqs] - 1} {incr i} {
+        set p0 [lindex $phases $i]
+        set p1 [lindex $phases [expr {$i + 1}]]
+        if {$p0 >= 0.0 && $p1 < 0.0} {
+            set frequency [cross_log $freqs $phases $i 0.0]
+            set m0 [expr {log(hypot([lindex $res $i], [lindex $ims $i]))}]
+            set m1 [expr {log(hypot([lindex $res [expr {$i + 1}]], [lindex $ims [expr {$i + 1}]]))}]
+            set fraction [expr {$p0 / ($p0 - $p1)}]
+            return [dict create frequency $frequency magnitude [expr {exp($m0 + $fraction * ($m1 - $m0))}]]
+        }
+    }
+    error "the phase never falls through zero"
+}
+
+# Unwrapped phase in degrees at one frequency, interpolated in log f.
+proc measure::phase_at {rows frequency} {
+    set freqs [column $rows 0]
+    if {$frequency < [lindex $freqs 0] || $frequency > [lindex $freqs end]} {
+        error "frequency $frequency lies outside the sweep"
+    }
+    set phases [unwrapped_phase [column $rows 1] [column $rows 2]]
+    for {set i 0} {$i < [llength $freqs] - 1} {incr i} {
+        set f0 [lindex $freqs $i]
+        set f1 [lindex $freqs [expr {$i + 1}]]
+        if {$frequency >= $f0 && $frequency <= $f1} {
+            set fraction [expr {log($frequency / $f0) / log($f1 / $f0)}]
+            set p0 [lindex $phases $i]
+            return [expr {$p0 + $fraction * ([lindex $phases [expr {$i + 1}]] - $p0)}]
+        }
+    }
+    error "frequency $frequency lies outside the sweep"
+}
+
+# Model parameters of one code from a sweep of three vectors (frequency,
+# real, imaginary for each): band-pass output, cp - cn at the comparator,
+# and the high-pass path x2 / n2, whose phase at f0 is the lag of H. Gains
+# are in kOhm for an input in A.
+proc measure::model_code {rows} {
+    set bp {}
+    set cpcn {}
+    set lag {}
+    foreach row $rows {
+        lassign $row f0 a0 b0 f1 a1 b1 f2 a2 b2
+        if {$f1 != $f0 || $f2 != $f0} {
+            error "the three vectors have different sweeps"
+        }
+        lappend bp [list $f0 $a0 $b0]
+        lappend cpcn [list $f0 $a1 $b1]
+        lappend lag [list $f0 $a2 $b2]
+    }
+    set response [bandpass $bp]
+    set lock [in_phase $cpcn]
+    set f0 [dict get $response f0]
+    return [dict create \
+        f0_khz         [expr {$f0 / 1e3}] \
+        q              [dict get $response q] \
+        gain_kohm      [expr {pow(10.0, [dict get $response peak_db] / 20.0) / 1e3}] \
+        lock_khz       [expr {[dict get $lock frequency] / 1e3}] \
+        lock_gain_kohm [expr {[dict get $lock magnitude] / 1e3}] \
+        hp_lag_deg     [expr {-[phase_at $lag $f0]}]]
+}
+
+# Difference of two f0 values in percent of the second, either way round.
+proc measure::f0_difference_pct {f0 reference} {
+    if {$f0 <= 0.0 || $reference <= 0.0} {
+        error "f0 of $f0 and $reference"
+    }
+    return [expr {100.0 * abs($f0 / $reference - 1.0)}]
+}
+
+# .nodeset lines from the .ic lines that ngspice's wrnodev writes, for
+# decks that repeat the operating point at other trim codes.
+proc measure::nodesets {path} {
+    if {![file readable $path]} {
+        error "no node file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string trim $line] eq "" || [string match "\\**" $line]} {
+            continue
+        }
+        if {![regexp {^\.ic\s+(v\([^)\s]+\))\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> node value]} {
+            error "$path: '$line' is not a node voltage"
+        }
+        lappend lines ".nodeset $node=$value"
+    }
+    if {[llength $lines] == 0} {
+        error "$path holds no node voltage"
+    }
+    return $lines
+}
+
 # ---------------------------------------------------------------- distortion
 
 # Value of a sampled waveform at time t, by linear interpolation. The index
@@ -699,4 +801,26 @@ proc measure::extracted_device {schematic extracted cell device} {
         return $finger
     }
     error "$extracted: no device in $cell matches $device ($drain $gate $source $body)"
+}
+
+# ---------------------------------------------------------------- flow metrics
+
+# One number from a JSON file of flat keys, as the OpenROAD flow writes its
+# metrics. A missing file or key, or a value that is not a number, is an
+# error.
+proc measure::json_number {path key} {
+    if {![file readable $path]} {
+        error "no metrics file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pattern "\"[string map {. \\.} $key]\"\\s*:\\s*\"?(\[^,\}\\s\"\]+)"
+    if {![regexp $pattern $text -> value]} {
+        error "no $key in $path"
+    }
+    if {![string is double -strict $value]} {
+        error "$key in $path is '$value', not a number"
+    }
+    return $value
 }

@@ -46,6 +46,31 @@ check bandpass_f0_low {[near [dict get $bp f0] 0.9e6 2e3]}
 check bandpass_q_low {[near [dict get $bp q] 0.8 0.005]}
 check bandpass_in_phase_low {[near [dict get $bp in_phase] 0.9e6 2e3]}
 
+# ---------------------------------------------------------------- model parameters
+set code [measure::model_code [table model_code_lag.dat 9]]
+check model_f0 {[near [dict get $code f0_khz] 1000.0 2.0]}
+check model_q {[near [dict get $code q] 1.0 0.005]}
+check model_gain {[near [dict get $code gain_kohm] 20.0 0.05]}
+check model_lock_below_peak {[near [dict get $code lock_khz] 909.09 1.0]}
+check model_lock_gain {[near [dict get $code lock_gain_kohm] 28.945 0.05]}
+check model_hp_lag {[near [dict get $code hp_lag_deg] 14.036 0.05]}
+check phase_at_lead {[near [measure::phase_at [table bandpass_1000k_q1.dat 3] 0.5e6] 56.31 0.1]}
+fails phase_at_outside {measure::phase_at [table bandpass_1000k_q1.dat 3] 20e6} "*outside the sweep"
+fails model_narrow {measure::model_code [table model_code_narrow.dat 9]} "*6 columns, 9 wanted"
+fails model_sweeps {measure::model_code [lreplace [table model_code_lag.dat 9] 5 5 {1 1 1 2 1 1 1 1 1}]} "*different sweeps"
+fails in_phase_never {measure::in_phase [table loop_two_poles.dat 3]} "*never falls*"
+check f0_difference_above {[near [measure::f0_difference_pct 1010.0 1000.0] 1.0 1e-9]}
+check f0_difference_below {[near [measure::f0_difference_pct 990.0 1000.0] 1.0 1e-9]}
+fails f0_difference_zero {measure::f0_difference_pct 0.0 1000.0} "f0 of*"
+
+set seeds [measure::nodesets [file join $cases nodes_op.ic]]
+check nodeset_count {[llength $seeds] == 3}
+check nodeset_line {[lindex $seeds 1] eq ".nodeset v(xdut.xcore.n1)=1.65012"}
+check nodeset_negative {[lindex $seeds 2] eq ".nodeset v(xdut.xcore.cpl)=-2.5e-03"}
+fails nodeset_garbled {measure::nodesets [file join $cases nodes_garbled.ic]} "*not a node voltage"
+fails nodeset_empty {measure::nodesets [file join $cases short.dat]} "*not a node voltage"
+fails nodeset_missing {measure::nodesets [file join $cases nothing.ic]} "no node file*"
+
 # ---------------------------------------------------------------- distortion
 set tone [table tone_thd40.dat]
 check thd_whole_periods {[near [measure::thd_dbc $tone 1e6 1e-6 9e-6] -39.957 0.05]}
@@ -135,6 +160,17 @@ fails device_no_file {measure::extracted_device $drawn [file join $cases missing
 check device_through_include {[measure::extracted_device $drawn [file join $cases devices_included.spice] pair XMb] eq "x2"}
 fails device_include_no_cell {measure::subckt_devices [file join $cases devices_included.spice] nocell} "*devices_included.spice holds no subcircuit nocell"
 fails device_include_missing {measure::extracted_device $drawn [file join $cases devices_include_missing.spice] pair XMa} "*no netlist *devices_nowhere.spice"
+
+# ---------------------------------------------------------------- flow metrics
+set metrics [file join $cases flow_metrics.json]
+check json_count {[measure::json_number $metrics detailedroute__route__drc_errors] == 3}
+check json_area {[measure::json_number $metrics finish__design__instance__area__stdcell] == 1684.1}
+check json_negative {[measure::json_number $metrics finish__timing__setup__ws] == -0.25}
+fails json_garbled {measure::json_number $metrics finish__design__instance__count__stdcell} "*is 'N/A', not a number"
+fails json_no_key {measure::json_number $metrics detailedroute__route__wirelength} "no detailedroute__route__wirelength in *"
+fails json_no_file {measure::json_number [file join $cases nothing.json] detailedroute__route__drc_errors} "no metrics file *"
+check worst_slack_slow {[measure::worst {0.136 1.386}] == 0.136}
+check worst_slack_fast {[measure::worst {1.386 0.136}] == 0.136}
 
 # ---------------------------------------------------------------- bad input
 fails missing_table {measure::read_table [file join $cases nothing.dat] 3} "no table*"

@@ -203,3 +203,28 @@ write_lines noise_contrib.dat [lmap entry $summary {format "%s = %.6e" {*}$entry
 write_lines noise_contrib_reversed.dat [lmap entry [lreverse $summary] {format "%s = %.6e" {*}$entry}]
 write_lines noise_contrib_garbled.dat {"onoise_total = 1.0e-8" "onoise_total_m.xdut.xm5 = nan"}
 write_lines noise_contrib_no_total.dat {"onoise_total_m.xdut.xm5 = 6.0e-9"}
+
+# one code of the model bench: band-pass at 1 MHz, Q 1, 20 kOhm; cp - cn as
+# the same band-pass of 30 kOhm behind a lag at 1 MHz / 0.21, in phase at
+# 1 MHz / 1.1; the high-pass path as a lone pole at 4 MHz
+proc lag {f corner} {
+    set x [expr {$f / $corner}]
+    return [list [expr {1.0 / (1.0 + $x * $x)}] [expr {-$x / (1.0 + $x * $x)}]]
+}
+set rows {}
+foreach bp [bandpass_rows 1e6 1.0 2e4] cp [bandpass_rows 1e6 1.0 3e4] {
+    lassign $bp f re im
+    if {$f < 3e5 || $f > 4e6} continue
+    lassign [lag $f [expr {1e6 / 0.21}]] lag_re lag_im
+    lassign [lrange $cp 1 2] cp_re cp_im
+    lassign [lag $f 4e6] hp_re hp_im
+    lappend rows [list $f $re $im \
+        $f [expr {$cp_re * $lag_re - $cp_im * $lag_im}] [expr {$cp_re * $lag_im + $cp_im * $lag_re}] \
+        $f $hp_re $hp_im]
+}
+write_rows model_code_lag.dat $rows
+write_rows model_code_narrow.dat [lmap row $rows {lrange $row 0 5}]
+
+# node voltages as ngspice's wrnodev writes them
+write_lines nodes_op.ic {"* Intermediate Transient Solution" "* Circuit: test" ".ic v(vdda) = 3.3" ".ic v(xdut.xcore.n1) = 1.65012" ".ic v(xdut.xcore.cpl) = -2.5e-03"}
+write_lines nodes_garbled.ic {".ic v(vdda) = 3.3" ".ic v(xdut.xcore.n1) = nan"}

@@ -1,0 +1,121 @@
+model_blocks: AC of the biquad at every code and a tone at two amplitudes
+* ==========================================================================
+* model_blocks.sp  --  block figures for the real-number model
+* ==========================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/docc.spice
+.include ../build/xschem/mocca.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/ls.spice
+.include ../build/xschem/comp.spice
+.include ../build/xschem/trim_r1.spice
+.include ../build/xschem/trim_r2.spice
+.include ../build/xschem/trim_rc.spice
+.include ../build/xschem/lag.spice
+.include ../spice/trim.spice
+.include ../spice/comparator.spice
+.include ../spice/biquad_core.spice
+.include ../spice/biquad.spice
+
+.param vdd=3.3 vdd_logic=1.8
+.param tone_small=10u tone_large=30u tstep=3u
+
+* ---------------------------------------------------------------- supplies and references
+vvdda vdda 0 dc {vdd}
+vvddd vddd 0 dc {vdd_logic}
+vvcm  vcm_src 0 dc 1.65
+rvcm  vcm_src vcm 10
+iiref vdda iref dc 10u
+rirefsh iref 0 10meg
+cirefsh iref 0 1p
+
+* ---------------------------------------------------------------- sensor source
+* AC 1 for the sweeps; the large tone adds to the small one at tstep, both
+* starting at a rising zero crossing.
+itone 0 iin dc 0 ac 1 sin(0 {tone_small} 1meg 0)
+itonel 0 iin dc 0 sin(0 {tone_large - tone_small} 1meg {tstep})
+rtone iin vcm 1meg
+ctone iin 0 2p
+
+* ---------------------------------------------------------------- trim code, 14 for the first operating point
+vsel0 sel0 0 dc 0
+vsel1 sel1 0 dc 0
+vsel2 sel2 0 dc 0
+vsel3 sel3 0 dc 0
+vsel4 sel4 0 dc 0
+vsel5 sel5 0 dc 0
+vsel6 sel6 0 dc 0
+vsel7 sel7 0 dc 0
+vsel8 sel8 0 dc 0
+vsel9 sel9 0 dc 0
+vsel10 sel10 0 dc 0
+vsel11 sel11 0 dc 0
+vsel12 sel12 0 dc 0
+vsel13 sel13 0 dc 0
+vsel14 sel14 0 dc {vdd_logic}
+vsel15 sel15 0 dc 0
+vsel16 sel16 0 dc 0
+vsel17 sel17 0 dc 0
+vsel18 sel18 0 dc 0
+vsel19 sel19 0 dc 0
+vsel20 sel20 0 dc 0
+vsel21 sel21 0 dc 0
+vsel22 sel22 0 dc 0
+vsel23 sel23 0 dc 0
+vsel24 sel24 0 dc 0
+vsel25 sel25 0 dc 0
+vsel26 sel26 0 dc 0
+vsel27 sel27 0 dc 0
+vsel28 sel28 0 dc 0
+vsel29 sel29 0 dc 0
+vsel30 sel30 0 dc 0
+vsel31 sel31 0 dc 0
+
+* ---------------------------------------------------------------- IP
+xdut vdda vddd 0 vcm iref iin lp bp hp vddd 0 0 decision
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++ biquad
+cdecision decision 0 5f
+
+* ---------------------------------------------------------------- ADC sampling loads
+rsamlp lp lp_s 1k
+csamlp lp_s 0 2p
+rsambp bp bp_s 1k
+csambp bp_s 0 2p
+rsamhp hp hp_s 1k
+csamhp hp_s 0 2p
+
+.control
+set num_threads=1
+save v(bp) v(vddd) v(xdut.xcore.cpl) v(xdut.xcore.cnl) v(xdut.xcore.x2) v(xdut.xcore.n2)
+* scripts/model_run.tcl adds .nodeset lines from the operating point of
+* model_op.sp at code 14, so no operating point here needs gmin stepping,
+* which costs about 60 s each at tt
+
+* logic level from an operating point at the seeded code
+op
+let logic_high = v(vddd)
+set high = "$&logic_high"
+alter vsel14 dc = 0
+
+* every code: bp, cp - cn at the comparator and the high-pass lag x2 / n2
+setplot const
+let code = 0
+while code < 32
+  set index = "$&code"
+  alter vsel$index dc = $high
+  ac dec 100 300k 4meg
+  let cpcn = v(xdut.xcore.cpl) - v(xdut.xcore.cnl)
+  let hplag = v(xdut.xcore.x2) / v(xdut.xcore.n2)
+  wrdata model_ac_{$index}.dat v(bp) cpcn hplag
+  alter vsel$index dc = 0
+  let code = code + 1
+end
+
+* tone at code 14, small then large
+alter vsel14 dc = $high
+tran 2n 6u 0 5n
+wrdata model_tone.dat v(bp)
+.endc
+.end

@@ -56,7 +56,7 @@ Two commands on a fresh machine, from the repository root. The first runs the ca
     make calibrate
     make check
 
-The project needs ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog 13, Tcl 8.6, Python 3 (KLayout's Python module for the layout picture), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: every row not met and every part not built yet is listed in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog 13, Tcl 8.6, Python 3 (KLayout's Python module for the layout picture), OpenROAD with its flow under `FLOW_HOME`, gnuplot for `make plots` (installed by the target), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: every row not met and every part not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 4 Contents
 
@@ -67,9 +67,12 @@ The repository is organised as follows.
 | xschem/ | leaf cells as xschem schematics, and gen_trim.tcl, which types out the regular trim strings |
 | layout/ | Magic Tcl scripts that draw the DOCCII (docc.tcl) and the MO-CCCA (mocca.tcl), with the drawing rules and steps both use in shared/draw.tcl; the GDS is built into build/gds |
 | spice/ | hand-written SPICE above the leaf cells (comparator, biquad_core, biquad) and the generated trim.spice |
-| rtl/ | cal_search.sv, the search logic, and its d_cosim wrapper |
+| rtl/ | cal_search.sv, the search logic with its MCU interface, and its d_cosim wrapper |
+| tb/ | the logic bench (self-checking, around the model) and the reset test, both in Icarus |
+| model/ | the real-number SystemVerilog model of the biquad, its calibration bench and its description |
+| flow/ | the script, configuration and constraints of the search logic's OpenROAD flow on sky130_fd_sc_hd |
 | benches/ | ngspice testbenches of the sign-off rows, and crossings.toml for the range crossings run by hand (make crossings); benches/cell/ holds each leaf cell's own bench |
-| scripts/ | measurement code in Tcl, the two-run top bench, the headroom command and the layout picture's generator |
+| scripts/ | measurement code in Tcl, the two-run top bench, the headroom, model, logic, reset and flow commands, and the generators of the layout pictures and the datasheet plots |
 | signoff/ | the configurations (biquad, docc, mocca), the locked limits and the pending list |
 | tests/ | tests of the measurement code, their cases, and the planted faults |
 | doc/ | design review table, design failures and the two layout pictures |
