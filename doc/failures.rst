@@ -391,3 +391,26 @@ constant-gm share in R_X2 as in R_X1. A lower R_X2 cost the high-pass
 loop its margin before (item 8), so the MO-CCCA's regulation loop and the
 tap pole must be re-centred with it. Until then the three rows at these
 crossings stand in the pending list.
+
+27. Operating point of the noise run at tt
+------------------------------------------
+
+In the fresh-clone run of commit 28525db the dr bench's .noise at tt found
+its operating point only through ngspice's transient fallback, after
+dynamic gmin, true gmin and source stepping had failed. Its output noise
+spectrum peaks near 1.7 MHz and carries about three times the noise below
+100 kHz of slow_cold and fast_hot, which peak at 1 MHz as the filter
+should. The row read 65.0 dB on it. The cause is not found yet; a
+.nodeset from a converged operating point of the same code, as the model
+bench uses, is the first thing to try. The case stands in the pending
+list as dr-op.
+
+28. Planted layout faults after the drawing steps moved
+-------------------------------------------------------
+
+When the drawing steps shared by the DOCCII and the MO-CCCA moved into
+layout/shared/draw.tcl, the patches of the two planted layout faults still
+named the old lines of docc.tcl and mocca.tcl. The fresh-clone run failed
+on the DOCCII's fault check, because the patch no longer applied. Both
+patches now change the shared steps, and both faults are caught again
+(signoff run on docc and mocca, by hand).
