@@ -492,7 +492,9 @@ The DOCCII and the MO-CCCA are drawn by Magic Tcl scripts with
 common-centroid mirrors, dummies at the row ends, guard rings and
 isolated p-wells in deep N-well for the NMOS whose body is not vss. Both
 have zero DRC errors and an LVS match (signoff run on each block's own
-configuration by hand, commit bc134e5; the DOCCII also in run C).
+configuration by hand, commit bc134e5; the DOCCII also in run C). The
+DOCCII covers 53,912 um2 and the MO-CCCA 177,530 um2 (signoff's area
+figures).
 
 .. image:: docc_layout.png
 
