@@ -112,7 +112,7 @@ listed below; the levels of the logic pins are those of VDDD.
    * - override_en, override_code[4:0]
      - input
      - VDDD
-     - while override_en is high the trim code follows override_code and no search runs
+     - while override_en is high the trim code follows override_code and no search runs; dropping it restarts the calibration
    * - done
      - output
      - VDDD
@@ -181,7 +181,8 @@ below gives.
 A tone that stops before the search ends sets tone_missing and ends the
 search with code 14; a result at code 0 or 31 sets at_code0 or at_code31,
 because f0 may then still lie beyond the trim range. With override_en high
-the MCU's code is applied and no search runs.
+the MCU's code is applied and no search runs; when override_en falls, the
+calibration starts again as after a reset release.
 
 4 Electrical characteristics
 ----------------------------
