@@ -427,8 +427,8 @@ bench's transients at the same code.
 cal_search is synthesisable SystemVerilog on VDDD. It was taken through the
 stock OpenROAD flow on sky130_fd_sc_hd, timed at the slow (ss, -40 C,
 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate and
-the 8 MHz clock. The results below come from the flow command run by hand
-on the commit's RTL.
+the 8 MHz clock. The results below come from run D, a whole CI run in a
+fresh clone of commit 3f7515f, which holds the same RTL.
 
 .. list-table::
    :header-rows: 1
@@ -467,8 +467,8 @@ held to the trim law, over 174 cases: untrimmed f0 from -19 to +28 % in
 0.5 % steps, the reset released on each of the 8 clock phases of a tone
 period, restart in the wait, in a trial and after done, the override, a
 tone that stops at 9 points, and the comparator offset at +3 and -3 sigma.
-It read 0 failures, and the Icarus reset test 0 unknown outputs (both by
-hand at this commit).
+It read 0 failures, the Icarus reset test 0 unknown outputs, and a planted
+polarity slip in the search was caught (run D).
 
 9 Real-number model
 -------------------

@@ -45,7 +45,7 @@ The dynamic range (limit 58 dB) is 65.0, 64.7 and 64.4 dB at tt, slow_cold and f
 
 At the six crossings of the specification's ranges (make crossings, by hand, extracted blocks; design review, section 7) every block works and the top bench calibrates at both passive crossings it ran (1011.6 kHz at ss with low R and C at -40 C, 971.6 kHz at ff with high R and C at 85 C). Three rows miss there: untrimmed Q reads 0.844 and 1.141, the largest trim step 1.813 % and the downward span -24.72 % at the worst crossings. Their common cause is the transistors' share of R1 and R2 (failures note, item 26); they stand in `signoff/pending` as crossing-q and crossing-trim. The ac bench also prints K at 1 kHz and at 1 MHz from a second MO-CCCA fed as in its own bench: 1.744 and 1.746 at tt (by hand, extracted).
 
-The search logic has an MCU interface (restart, a code override, and status: done, a missing tone, a result at code 0 or 31). Its stock OpenROAD flow on sky130_fd_sc_hd meets setup with 0.136 ns and hold with 0.168 ns of slack at the slow and fast corners with a 5 % derate, with no routing violation (flow command by hand, 369 cells). The self-checking logic bench around the real-number model read 0 failures over 174 cases, and the Icarus reset test 0 unknown outputs (by hand). The model's calibration at tt ends at code 13 (1004.6 kHz) against the transistors' code 14 (987.5 kHz), 1.74 % apart (model bench by hand; limit 2 %); it has not run at the other corners yet.
+The search logic has an MCU interface (restart, a code override, and status: done, a missing tone, a result at code 0 or 31). Its stock OpenROAD flow on sky130_fd_sc_hd meets setup with 0.136 ns and hold with 0.168 ns of slack at the slow and fast corners with a 5 % derate, with no routing violation (369 cells). The self-checking logic bench around the real-number model read 0 failures over 174 cases, the planted polarity slip was caught, and the Icarus reset test read 0 unknown outputs. These come from run D, a whole CI run in a fresh clone of commit 3f7515f, whose biquad configuration ended SIGNOFF OPEN with only model_agreement failing (pending) and met every other row again with the figures of run C; its DOCCII configuration failed on the old fault patch, as run C's did. The model's calibration at tt ends at code 13 (1004.6 kHz) against the transistors' code 14 (987.5 kHz), 1.74 % apart (model bench by hand; limit 2 %); it has not run at the other corners yet.
 
 The MCU must hold rst_n low for at least 14.6 us after VDDA reaches 90 %, as the top bench does. The bias currents settle within 2.8 us of VDDA at 90 % at every corner (run C), but the DOCCII's and the MO-CCCA's own references charge their filter capacitors for up to 10 us (startup bench, blocks_awake_us), and a release before that latches the filter for up to 28 us (failures note, item 22).
 
