@@ -377,7 +377,9 @@ calibration, from the top bench of run C.
      - 0.991
 
 The band-pass response before (dashed) and after (solid) the calibration
-at the three corners is shown below (top bench, run C).
+at the three corners is shown below (top bench, run C). This curve and
+the two of section 7 are generated: scripts/plots.tcl (make plots) drew
+them with gnuplot from run C's own data files.
 
 .. image:: bp_response.png
 
