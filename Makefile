@@ -15,7 +15,7 @@ MODEL      := $(BUILD)/model/model_tb.vvp
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS        := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists cosim model gds generated test signoff calibrate crossings plots check flow logic reset clean
+.PHONY: all netlists cosim model model-yield model-thd gds generated test signoff calibrate crossings plots check flow logic reset clean
 
 all: netlists cosim model gds
 
@@ -73,6 +73,29 @@ $(MODEL): model/model_tb.sv model/biquad_model.sv rtl/cal_search.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# Long records of the model outside CI, from the model.params of a finished
+# model bench run: PARAMS names the folder that holds it, by default the tt
+# run of the last whole sign-off (make check). model-yield runs 1000 draws
+# on JOBS workers.
+PARAMS     ?= $(BUILD)/signoff/biquad/spec/model/tt
+JOBS       ?= 4
+DRAW       := $(BUILD)/model/model_draw.vvp
+TONE       := $(BUILD)/model/model_thd.vvp
+
+$(DRAW): model/model_tb.sv model/model_draw.sv model/biquad_model.sv rtl/cal_search.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(TONE): model/model_thd.sv model/biquad_model.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+model-yield: $(DRAW)
+	tclsh scripts/model_yield.tcl $(PARAMS) $(JOBS) $(DRAW) $(BUILD)
+
+model-thd: $(TONE)
+	tclsh scripts/model_thd.tcl $(PARAMS) $(TONE) $(BUILD)
+
 # ---------------------------------------------------------------- checks
 test:
 	tclsh tests/measure_test.tcl
@@ -110,11 +133,12 @@ crossings: all
 	        --out $(BUILD)/crossings/top.$$corner | tee $(BUILD)/crossings/top.$$corner.log || exit 1; \
 	done
 
-# Datasheet curves from the last whole sign-off run of the biquad; gnuplot
-# comes from Debian.
-plots:
+# Datasheet curves from the last whole sign-off run of the biquad and the
+# model's long records in build/ (make model-thd runs here, make
+# model-yield must have run); gnuplot comes from Debian.
+plots: model-thd
 	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
-	tclsh scripts/plots.tcl $(BUILD)/signoff/biquad/spec doc
+	tclsh scripts/plots.tcl $(BUILD)/signoff/biquad/spec $(BUILD) doc
 
 # f0 before and after the start-up trim at typical
 calibrate: all

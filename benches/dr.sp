@@ -21,6 +21,14 @@ dr: band-pass noise and THD against amplitude at the code nearest 1 MHz
 
 .param vdd=3.3 vdd_logic=1.8
 
+* With strobe and sample low the comparator's input gates (ap, an) float at
+* DC, held only by the leakage of the open sampling switches. The noise
+* analysis gives every tnoimod = 1 device its own drain and source nodes,
+* and with them ngspice reached an operating point at tt only through its
+* 10 us transient fallback, which leaves the bias filters unsettled. A
+* 1 TOhm shunt on every node gives the floating gates a DC path.
+.option rshunt=1e12
+
 * ---------------------------------------------------------------- supplies and references
 vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vdd_logic}

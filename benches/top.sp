@@ -20,8 +20,13 @@ top: whole biquad calibrating itself, then a tone at the final code
 
 .param vdd=3.3 vdd_logic=1.8
 .param adc_load=1
-.param tclk=125n tedge=1n tfirst=10.5n
-.param tramp=2u trelease={tfirst + 128*tclk + 3*tclk}
+.param sample_delay=0.410n strobe_delay=0.337n
+.param tclk=125n tfirst=10.5n tmcu=10n tstop=54u
+.param tramp=2u trelease={tfirst + 131*tclk + tmcu} tedge=1n
+.csparam tclk={tclk}
+.csparam tfirst={tfirst}
+.csparam tmcu={tmcu}
+.csparam tstop={tstop}
 
 * ---------------------------------------------------------------- supplies
 vvdda vdda 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -40,18 +45,29 @@ rtone iin vcm 1meg
 ctone iin 0 2p
 
 * ---------------------------------------------------------------- MCU clock, tone_sync and reset
-* The MCU raises tone_sync on the clock edge at the tone's rising zero
-* crossing; edges are centred on tfirst + k*tclk.
+* The MCU's clock rises at tfirst + k*tclk, every eighth edge on the tone's
+* rising zero crossing. Its port raises tone_sync tmcu after that edge, for
+* one clock, and releases rst_n tmcu after an edge; the logic takes both on
+* the next edge. The clock and tone_sync are digital sources, whose tables
+* the control section writes before the transient, so the logic sees each
+* edge at its own instant; as analog pulses through threshold bridges they
+* were seen only at analog time points (failures note, item 32).
+* tmcu is a port's delay of 10 ns.
+* d_cosim delivers each output of the logic 1 ns (its output delay) after
+* the logic gives it. When a time step runs past an output by more than
+* that, d_cosim cuts the step short, drops the inputs that came later in it
+* and may ask the logic to step back in time (failures note, item 32), so
+* the transient's steps are at most 1 ns long.
 * rst_n rises 14.6 us after VDDA reaches 90 %, the least reset time. While
 * hold is high, the conveyors' nc and the amplifier's nref charge their
 * filter MIMs from 1 to 2 uA, and both blocks drive tens of uA into the
 * filter until they settle (10 us after VDDA at 90 % at slow_cold). A
 * release before that latches DOCCII 1 with n1 at vss for up to 28 us.
-vclk clk_src 0 pulse(0 {vdd_logic} {tfirst - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
-rclk clk_src clk 50
-vsync sync_src 0 pulse(0 {vdd_logic} {tfirst} {tedge} {tedge} {tclk - tedge} {8*tclk})
-rsync sync_src tone_sync 50
-vrst rst_src 0 dc 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vdd_logic})
+aclk [dclk] clk_table
+.model clk_table d_source(input_file="top_clk.stim")
+async [dsync] sync_table
+.model sync_table d_source(input_file="top_sync.stim")
+vrst rst_src 0 dc 0 pwl(0 0 {trelease - tedge/2} 0 {trelease + tedge/2} {vdd_logic})
 rrst rst_src rst_n 50
 
 * MCU requests held low: no restart, no code override, override code 0
@@ -66,9 +82,17 @@ rocode ocode_src ocode 50
 .model to_logic adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=60p fall_delay=60p
 .model from_logic dac_bridge out_low=0 out_high={vdd_logic} t_rise=150p t_fall=150p
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_search.vvp"]
-ain [clk rst_n tone_sync decision restart override_en ocode ocode ocode ocode ocode] [dclk drst dsync ddec drestart doverride docode4 docode3 docode2 docode1 docode0] to_logic
+ain [rst_n decision restart override_en ocode ocode ocode ocode ocode] [drst ddec drestart doverride docode4 docode3 docode2 docode1 docode0] to_logic
 alogic [dclk drst dsync ddec drestart doverride docode4 docode3 docode2 docode1 docode0] [dsample dstrobe ddone dmissing dat0 dat31 dc4 dc3 dc2 dc1 dc0 dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] search
-aout [dsample dstrobe ddone dc4 dc3 dc2 dc1 dc0] [asample astrobe done c4 c3 c2 c1 c0] from_logic
+aout [dsample_routed dstrobe_routed ddone dc4 dc3 dc2 dc1 dc0] [asample astrobe done c4 c3 c2 c1 c0] from_logic
+
+* Routed clock-to-output delays of the search logic at the bench's corner,
+* less the 0.45 ns that the d_cosim wrapper adds to every output; the edge
+* that times each signal (sample falling, strobe rising) sets both.
+.model sample_route d_buffer rise_delay={sample_delay} fall_delay={sample_delay}
+.model strobe_route d_buffer rise_delay={strobe_delay} fall_delay={strobe_delay}
+asample_route dsample dsample_routed sample_route
+astrobe_route dstrobe dstrobe_routed strobe_route
 asel [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] [asel31 asel30 asel29 asel28 asel27 asel26 asel25 asel24 asel23 asel22 asel21 asel20 asel19 asel18 asel17 asel16 asel15 asel14 asel13 asel12 asel11 asel10 asel9 asel8 asel7 asel6 asel5 asel4 asel3 asel2 asel1 asel0] from_logic
 
 * drivers of the logic cells
@@ -128,9 +152,30 @@ csamhp hp_s 0 {2p*adc_load + 1a}
 
 .control
 set num_threads=1
-save v(bp) v(xdut.xcore.cp) v(xdut.xcore.cn) v(done) v(rst_n) v(vddd) i(vvdda) v(c4) v(c3) v(c2) v(c1) v(c0)
+
+* tables of the MCU's clock and tone_sync, one edge a line, up to tstop;
+* echo gives 6 digits, which hold these edges on their 0.5 ns grid exactly
+echo "0 0s" > top_clk.stim
+echo "0 0s" > top_sync.stim
+let k = 0
+let edges = floor((tstop - tfirst) / tclk) + 1
+while k < edges
+  let t_rise = tfirst + k*tclk
+  let t_fall = t_rise + tclk/2
+  echo "$&t_rise 1s" >> top_clk.stim
+  echo "$&t_fall 0s" >> top_clk.stim
+  if k - 8*floor(k/8) = 0
+    let t_sync = t_rise + tmcu
+    let t_sync_end = t_sync + tclk
+    echo "$&t_sync 1s" >> top_sync.stim
+    echo "$&t_sync_end 0s" >> top_sync.stim
+  end
+  let k = k + 1
+end
+
+save v(bp) v(strobe) v(xdut.xcore.cp) v(xdut.xcore.cn) v(done) v(rst_n) v(vddd) i(vvdda) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(vcm) v(xdut.xcore.ibd1) v(xdut.xcore.ibd2) v(xdut.xcore.ia) v(xdut.xcore.ib) v(xdut.xcore.ibr1) v(xdut.xcore.ibr2)
-tran 2n 54u 0 5n
+tran 2n $&tstop 0 1n
 meas tran vl find v(vddd) at=1u
 let half = vl / 2
 set high = "$&vl"
@@ -140,13 +185,18 @@ meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let cal_time_us = (t_done - t_release) * 1e6
 echo "cal_time_us = $&cal_time_us"
-meas tran b4 find v(c4) at=54u
-meas tran b3 find v(c3) at=54u
-meas tran b2 find v(c2) at=54u
-meas tran b1 find v(c1) at=54u
-meas tran b0 find v(c0) at=54u
+* the code 1 us after done
+let t_code = t_done + 1u
+meas tran b4 find v(c4) at=$&t_code
+meas tran b3 find v(c3) at=$&t_code
+meas tran b2 find v(c2) at=$&t_code
+meas tran b1 find v(c1) at=$&t_code
+meas tran b0 find v(c0) at=$&t_code
 let code_final = 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 echo "code_final = $&code_final"
+* the trim code against time, for the datasheet's calibration transient
+let code_v = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / $&vl
+wrdata top_calibration.dat code_v
 
 * tone after calibration
 let t_thd = t_done + 2u
@@ -169,6 +219,14 @@ foreach line ibd1 ibd2 ia ib ibr1 ibr2
   meas tran vcm_avg avg v(vcm) from=$&t_thd to=$&t_end
   let signature_mv = (line_avg - vcm_avg) * 1e3
   echo "signature_$line = $&signature_mv"
+end
+
+* strobe instants of the five trials: the bench checks that the search kept
+* one tone phase, since a tone_sync missed or taken twice moves it by tclk;
+* echo's 6 digits give them to 0.1 ns
+foreach k 1 2 3 4 5
+  meas tran t_strobe when v(strobe)=$&half rise=$k
+  echo "strobe_time_$k = $&t_strobe"
 end
 
 .endc

@@ -141,6 +141,18 @@ must stay low for at least 14.6 us after VDDA reaches 90 %, because the
 drawn DOCCII's and MO-CCCA's own references take up to 10.8 us to start
 (section 6).
 
+tone_sync is launched by the MCU on the clock edge at the crossing and
+taken by the logic on the next edge, as rst_n is after its release; the
+top bench changes both 10 ns after the launching edge.
+
+The tone's rising zero crossing must lie within 1 ns of the clock edge on
+which tone_sync rises. A skew between them moves the two sampling instants
+against the tone as a delay of the logic does, and each ns of it moves f0
+after calibration by about 0.30 %, because the phase of cp - cn at the
+calibrated code falls by 119 to 122 degrees per unit of ln f (model bench
+AC of the whole IP at slow_cold and fast_hot, by hand). The f0 budget of
+section 5 holds 1 ns of skew.
+
 After the release the logic waits 8 tone periods, then runs a 5-bit
 successive approximation from the most significant bit. Each trial code
 settles for 3 periods and is judged in the 4th. In that period sample holds
@@ -148,7 +160,8 @@ the comparator side of both sampling capacitors at vcm from the rising to
 the falling zero crossing, and strobe fires the StrongARM at the next
 rising crossing, so the comparator sees (cp - cn)(rising) - (cp - cn)(falling)
 and the DC offset of cp - cn cancels. A high decision (f0 above the tone)
-keeps the bit. The search ends 28.75 us after the release with done high.
+keeps the bit. The search ends 28.74 us after the release with done high
+(top bench, run K).
 
 ::
 
@@ -187,13 +200,24 @@ calibration starts again as after a reset release.
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from run C, a whole CI run (`signoff run` on every
-configuration) in a fresh clone of commit 28525db with an empty HOME. The
+The figures below come from run E, a whole CI run (`signoff run` on every
+configuration) in a fresh clone of commit 2849b04 with an empty HOME, in
+which all three configurations ended SIGNOFF PASS. Every figure of the
+table read the same in run C (commit 28525db) but the dynamic range at tt,
+whose noise run then found a wrong operating point (section 7). The
 DOCCII and the MO-CCCA are simulated from their extracted layouts, every
 other block from its schematic, and the search logic runs in Icarus through
 d_cosim. The corners are tt (3.3 V, 27 C, VDDD 1.8 V), slow_cold (ss,
 3.0 V, -40 C, poly and MIM high, VDDD 1.62 V) and fast_hot (ff, 3.6 V,
 85 C, poly and MIM low, VDDD 1.98 V).
+
+The rows of the top bench come from run K, a whole CI run in a fresh clone
+of commit 1645102 with an empty HOME, after the bench's MCU clock and
+tone_sync became digital sources and its time steps were held to 1 ns
+(failures note, item 32). Its calibrated codes and f0 at the three corners
+and the 8 mismatch samples equal those of run H (commit 4df795b), which gave
+run E's figures; the release of rst_n now lies 10 ns after its clock edge,
+and the finer steps moved the THD at slow_cold from -50.646 to -50.652 dBc.
 
 .. list-table::
    :header-rows: 1
@@ -218,14 +242,14 @@ d_cosim. The corners are tt (3.3 V, 27 C, VDDD 1.8 V), slow_cold (ss,
      - top
    * - calibration time after reset release (us)
      - at most 48
-     - 28.75
-     - 28.75
-     - 28.75
+     - 28.74
+     - 28.74
+     - 28.74
      - top
    * - band-pass THD, 10 uA peak at 1 MHz (dBc)
      - at most -40 (stretch -50)
      - -59.0
-     - -50.6
+     - -50.7
      - -54.8
      - top
    * - VDDA current, from the transient (uA)
@@ -248,7 +272,7 @@ d_cosim. The corners are tt (3.3 V, 27 C, VDDD 1.8 V), slow_cold (ss,
      - ac
    * - dynamic range, 10 kHz to 2 MHz (dB)
      - at least 58 (stretch 64)
-     - 65.0
+     - 65.4
      - 64.7
      - 64.4
      - dr
@@ -294,10 +318,28 @@ d_cosim. The corners are tt (3.3 V, 27 C, VDDD 1.8 V), slow_cold (ss,
      - 0.77 / 0.96 at VDDA 3.6 V
      -
      - lsx
+   * - model's calibrated f0 against the transistors' (%)
+     - at most 2
+     - 1.74
+     - 1.72
+     - 1.74
+     - model
+   * - model's Q at its calibrated code
+     - 0.88 to 1.12 at tt
+     - 1.016
+     -
+     -
+     - model
+
+The rows of the search logic (logic bench, reset test, setup and hold
+slack, routing, the routed delay table) are given in section 8. Every
+figure above is simulated with the DOCCII and the MO-CCCA extracted and the
+other blocks from their schematics, but the two model rows, which compare
+the real-number model, fitted to such simulations, with the transistors.
 
 The dynamic range is the band-pass output at 1 % THD (805, 747 and 668 mV
 peak, at 39.0, 33.9 and 35.9 uA peak input) against the output noise from
-.noise at the code nearest 1 MHz (319, 308 and 285 uV rms). The noise of the
+.noise at the code nearest 1 MHz (305, 308 and 285 uV rms). The noise of the
 clocked comparator is not part of this figure, because ngspice has no
 periodic noise analysis. The two drawn blocks meet their own rows on their
 extracted netlists: the DOCCII's current gain error is 2.48, 2.22 and
@@ -310,7 +352,7 @@ extracted netlists: the DOCCII's current gain error is 2.48, 2.22 and
 The untrimmed f0 spreads from 808 to 1236 kHz over the three corners, and
 the calibration brings it within 1.9 % of 1 MHz at the corners and over the
 mismatch samples. The table gives f0 at the untrimmed code 14 and after
-calibration, from the top bench of run C.
+calibration, from the top bench of run E.
 
 .. list-table::
    :header-rows: 1
@@ -377,11 +419,55 @@ calibration, from the top bench of run C.
      - 0.991
 
 The band-pass response before (dashed) and after (solid) the calibration
-at the three corners is shown below (top bench, run C). This curve and
-the two of section 7 are generated: scripts/plots.tcl (make plots) drew
-them with gnuplot from run C's own data files.
+at the three corners is shown below (top bench, run E). This curve, the
+calibration transient below, the two of section 7 and the yield of
+section 9 are generated: scripts/plots.tcl (what make plots runs) drew
+them with gnuplot from run E's own data files and the model's long
+records of section 9.
 
 .. image:: bp_response.png
+
+The trim code during the calibration at the three corners is shown below
+(top bench, run E). The logic holds code 14 through the reset and the
+8-period wait, then tries one bit every 4 tone periods from the most
+significant one.
+
+.. image:: calibration.png
+
+The f0 error after calibration is budgeted as the table below gives,
+from the plan's budget (architecture, second edition, section 5.3). The
+routed delays of sample and strobe are no longer a budget line, because
+the top bench applies them at each corner (section 8), with d_cosim's own
+1 ns on top (open, section 8); the MCU's clock to tone skew (section 3)
+takes their place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - f0 error
+   * - quantization, step at most 1.8 %, centred
+     - 0.9 %
+   * - lock phase over corners and crossings
+     - 0.5 %
+   * - load change on cp and cn between the two samples
+     - 0.1 %
+   * - clock to tone skew, 1 ns at 0.30 % per ns
+     - 0.3 %
+   * - comparator offset, 2.2 mV sigma against 11 mV per %
+     - 0.6 % (3 sigma)
+   * - residue of the double sampling
+     - 0.2 % (3 sigma)
+   * - filter noise at cp - cn at the two instants
+     - 0.3 % (3 sigma)
+   * - total, deterministic terms plus the root sum of the random ones
+     - 2.5 %, against 3 %
+
+The noise line is now measured: the model bench's noise run gives 478 to
+602 uV rms of cpl - cnl at each sampling instant over the three corners,
+nearly uncorrelated between the two (coefficient -0.06 to +0.03, run E).
+The change the comparator sees then carries at most 0.85 mV rms, 0.23 %
+at 3 sigma against 11 mV per %, inside its 0.3 % line.
 
 The mismatch samples' DC offset of cp - cn reaches 113 mV, which the
 correlated double sampling removes from the decision. At the six crossings
@@ -402,26 +488,82 @@ they are awake latches the filter for up to 28 us.
 
 The MCU must therefore hold rst_n low for at least 14.6 us after VDDA
 reaches 90 %, which the top bench does. After the release n1, x2 and bp stay
-within 39.7 mV of their final values (startup bench, run C).
+within 39.7 mV of their final values (startup bench, run E).
 
 7 Noise and linearity
 ---------------------
 
 The output noise at bp, at the code nearest 1 MHz, is shown below for the
-three corners (dr bench, run C, .noise of the whole IP).
+three corners (dr bench, run E, .noise of the whole IP).
 
 .. image:: noise_spectrum.png
 
-At tt the operating point of the .noise run was found only by ngspice's
-transient fallback, after gmin and source stepping failed, and its spectrum
-peaks near 1.7 MHz with more noise below 100 kHz than the other corners
-show. The tt noise figure (319 uV rms) is therefore held open until that
-operating point is confirmed (failures note, item 27).
+The spectrum peaks at the filter's f0 at every corner (986, 995 and
+995 kHz at tt, slow_cold and fast_hot). The dr bench fails when its spectrum has no peak
+between 300 kHz and 3 MHz; in run C the tt noise run had found its
+operating point only by ngspice's transient fallback and peaked near
+1.7 MHz, which a 1 TOhm shunt on every node now prevents (failures note,
+item 27).
 
 The band-pass THD at 1 MHz against the input amplitude comes from the dr
-bench's transients at the same code.
+bench's 10 us transients at the same code, over the last 6 us. The model's
+THD at tt (make model-thd) is drawn beside it as a dashed line; section 9
+says why it lies lower.
 
 .. image:: thd_amplitude.png
+
+The table below gives the same points (dr bench, run E; model from make
+model-thd by hand, with the parameters of run E's model bench at tt). The
+input at 1 % THD is 39.0, 33.9 and 35.9 uA peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (uA peak)
+     - tt (dBc)
+     - slow_cold (dBc)
+     - fast_hot (dBc)
+     - model, tt (dBc)
+   * - 2
+     - -73.7
+     - -64.4
+     - -69.1
+     -
+   * - 5
+     - -65.6
+     - -56.4
+     - -61.1
+     - -80.8
+   * - 10
+     - -59.1
+     - -50.4
+     - -54.8
+     - -68.8
+   * - 15
+     - -54.8
+     - -47.2
+     - -50.8
+     - -61.8
+   * - 20
+     - -51.3
+     - -45.2
+     - -47.7
+     - -56.8
+   * - 30
+     - -44.9
+     - -43.0
+     - -42.4
+     - -49.9
+   * - 40
+     - -39.5
+     - -36.0
+     - -38.6
+     - -45.0
+   * - 60
+     - -28.9
+     - -22.4
+     - -30.4
+     - -38.4
 
 8 Search logic
 --------------
@@ -429,8 +571,8 @@ bench's transients at the same code.
 cal_search is synthesisable SystemVerilog on VDDD. It was taken through the
 stock OpenROAD flow on sky130_fd_sc_hd, timed at the slow (ss, -40 C,
 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate and
-the 8 MHz clock. The results below come from run D, a whole CI run in a
-fresh clone of commit 3f7515f, which holds the same RTL.
+the 8 MHz clock. The results below come from run E; run D (commit
+3f7515f, the same RTL) read the same.
 
 .. list-table::
    :header-rows: 1
@@ -461,8 +603,35 @@ fresh clone of commit 3f7515f, which holds the same RTL.
      - 1.78 (slow), 0.59 (fast)
 
 The strobe and sample delays are taken on the routed netlist into the
-15 fF of a level shifter's input, without the derate. The top bench still
-applies a fixed 0.45 ns to both (pending).
+15 fF of a level shifter's input, without the derate. OpenSTA also reads
+the typical Liberty (tt, 25 C, 1.80 V) for these two delays alone. The top
+and model benches apply them at each analog corner by its process, as the
+table below gives (flow/routed_delays.tcl, from the flow run of commit
+a6e9829 by hand). The flow bench's delay_table row holds the routed delays
+within 0.1 ns of the table, and read 0.0003 ns (run E). In the top bench
+d_cosim adds its own output delay of 1 ns after them, so strobe and sample
+reach the IP about 1 ns late there (strobe 1.9 ns after the clock edge at
+tt, by hand); at about 0.30 % of f0 per ns this is open (top-delay).
+
+.. list-table::
+   :header-rows: 1
+
+   * - analog corner
+     - Liberty corner
+     - strobe rising (ns)
+     - sample falling (ns)
+   * - tt
+     - tt, 25 C, 1.80 V
+     - 0.787
+     - 0.860
+   * - slow_cold and the ss crossings
+     - ss, -40 C, 1.60 V
+     - 1.599
+     - 1.775
+   * - fast_hot and the ff crossings
+     - ff, 100 C, 1.95 V
+     - 0.542
+     - 0.585
 
 The self-checking logic bench runs cal_search around the real-number model
 held to the trim law, over 174 cases: untrimmed f0 from -19 to +28 % in
@@ -470,7 +639,7 @@ held to the trim law, over 174 cases: untrimmed f0 from -19 to +28 % in
 period, restart in the wait, in a trial and after done, the override, a
 tone that stops at 9 points, and the comparator offset at +3 and -3 sigma.
 It read 0 failures, the Icarus reset test 0 unknown outputs, and a planted
-polarity slip in the search was caught (run D).
+polarity slip in the search was caught (run E, as in run D).
 
 9 Real-number model
 -------------------
@@ -478,15 +647,89 @@ polarity slip in the search was caught (run D).
 The model (model/biquad_model.sv) is a state-variable form of the loop
 equation with the high-pass path's lag H on the s^2 term. It reads f0, Q,
 gain, the cp - cn lock frequency and the lag of H at every code, the
-compression of two tones, the comparator's trip point and the level
-shifters' delays from one parameter file, which the model bench writes
-from simulations of the whole IP at its corner, and it is driven by the
-same cal_search RTL. At tt its f0 per code lies within 0.025 % of the trim
-bench's, and its calibration ends at code 13 (1004.6 kHz) against the
-transistors' code 14 (987.5 kHz), a difference of 1.74 % (limit 2 %; model
-bench by hand). It has not yet run at slow_cold and fast_hot with the
-transistors' calibration, it carries no filter noise at cp - cn, and the
-long records (1,000 mismatch draws, THD against amplitude) are not built.
+compression of two tones, the comparator's trip point, the level
+shifters' delays and the filter noise at the comparator's input from one
+parameter file, which the model bench writes from simulations of the whole
+IP at its corner, and it is driven by the same cal_search RTL. The noise is
+the rms of cpl - cnl from 10 kHz to 20 MHz at code 14 (.noise of the whole
+IP) with its correlation over the 0.5 us between the two samples. The
+model bench then runs the top deck's calibration on the transistors at the
+same corner and compares the two calibrated f0 values.
+
+The table below gives the model bench's figures at the three corners
+(run E).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - model's calibrated code and f0 (kHz)
+     -
+     - 13, 1004.6
+     - 1, 1009.5
+     - 26, 1005.2
+   * - transistors' calibrated code and f0 (kHz)
+     -
+     - 14, 987.5
+     - 2, 992.4
+     - 27, 988.0
+   * - f0 difference (%)
+     - at most 2
+     - 1.74
+     - 1.72
+     - 1.74
+   * - model's Q at its calibrated code
+     - 0.88 to 1.12 (tt)
+     - 1.016
+     - 1.020
+     - 0.996
+   * - noise of cpl - cnl, 10 kHz to 20 MHz (uV rms)
+     -
+     - 547.8
+     - 477.9
+     - 602.1
+
+The model's search ends one code lower than the transistors', one trim
+step higher in f0, at every corner: the transistors' decisions turn about
+1 % below the lock frequency that their AC runs give, and the model's turn
+at it. Both results lie within the f0 window.
+
+Two long records run the model outside CI (make model-yield and make
+model-thd, by hand), with the parameters of run E's model bench at tt,
+which equal those of the same bench run by hand on commit d5af7b9. For the yield,
+each of 1,000 draws scales f0 at every code by a factor drawn with the
+untrimmed f0 sigma of the transistor circuit under mismatch (1.749 %, run E, ac
+bench, 30 samples at tt), adds a comparator offset drawn with the comp
+bench's sigma (2.15 mV) and runs the calibration with its own noise seed.
+The table below gives the result of one run on 4 workers (28.8 minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - f0 within 3 % of 1 MHz after calibration
+     - 1,000 of 1,000 draws (100.0 %)
+   * - f0 after calibration, smallest to largest (kHz)
+     - 984.8 to 1011.1
+   * - mean and sigma (kHz)
+     - 998.2 and 5.36
+
+.. image:: model_yield.png
+
+A planted fault in the bias block, one unit of IA's output mirror left
+out, raises the model's Q at its calibrated code from 1.016 to 1.140 at
+tt, which the model_q row (0.88 to 1.12) catches (run E, fault check).
+
+The model's THD against amplitude is drawn beside the transistors' in
+section 7. Its only nonlinearity is the compression law fitted to the
+fundamentals of two tones, so it holds odd harmonics only and lies 5 to
+15 dB below the transistor circuit at tt from 5 to 40 uA: it bounds the
+compression, not the distortion of the IP.
 
 10 Layout
 ---------
@@ -495,7 +738,7 @@ The DOCCII and the MO-CCCA are drawn by Magic Tcl scripts with
 common-centroid mirrors, dummies at the row ends, guard rings and
 isolated p-wells in deep N-well for the NMOS whose body is not vss. Both
 have zero DRC errors and an LVS match (signoff run on each block's own
-configuration by hand, commit bc134e5; the DOCCII also in run C). The
+configuration by hand, commit bc134e5, and in run E). The
 DOCCII covers 53,912 um2 and the MO-CCCA 177,530 um2 (signoff's area
 figures).
 
@@ -506,25 +749,17 @@ figures).
 11 Open items
 -------------
 
-The rows and parts below are not met or not built yet; the pending list
-holds each with its reason.
+Every row of the sign-off is met (run E). The items below lie outside its
+rows and are not met yet; the pending list holds each with its reason.
 
 .. list-table::
    :header-rows: 1
 
    * - item
      - state
-   * - model agreement
-     - 1.74 % at tt by hand; not run at slow_cold and fast_hot
    * - untrimmed Q at the passive crossings
-     - 0.844 and 1.141 (limits 0.88 and 1.12)
+     - 0.844 and 1.141 (limits 0.88 and 1.12; make crossings, by hand); three attempts recorded in the failures note, item 26
    * - trim step and span at the passive crossings
-     - 1.813 % and -24.72 % (limits 1.8 and -25 %)
+     - 1.813 % and -24.72 % (limits 1.8 and -25 %; make crossings, by hand); three attempts recorded in the failures note, item 26
    * - K against IB/IA
-     - slope 0.22; the MO-CCCA's device ratio sets K
-   * - strobe delay and clock skew in the f0 budget
-     - the routed delays are known; the top bench applies 0.45 ns
-   * - second planted circuit fault
-     - comes with the model bench
-   * - operating point of the dr bench's .noise at tt
-     - found only by the transient fallback
+     - slope 0.21 to 0.22, not 1 as the translinear law asks, because the MO-CCCA's device ratio sets K; three attempts reached 0.82 at best, with 43.8 deg of phase margin at code 31 (failures note, item 31)

@@ -9,9 +9,10 @@ The plan was reviewed by reading before any design work. Each finding is
 listed with its failing case, severity, the fix taken or the reason for none,
 and the run or test that covers it. Findings R1 to R8 came from that review,
 C1 to C5 from a second reading of the plan, B1 to B7 from building the first
-whole circuit, and P1 onwards from the review of the plan changes that B1 to
-B7 caused. Every simulated figure in the tables comes from the schematic (no
-block is drawn yet), from the bench named beside it.
+whole circuit and B8 to B10 from its later runs, and P1 onwards from the
+review of the plan changes that B1 to B7 caused. A figure found while
+building the first circuit comes from the schematic, before any block was
+drawn, from the bench named beside it; a figure added later names its run.
 
 1 Findings of the first review
 ------------------------------
@@ -56,7 +57,7 @@ The findings below were already folded into the plan when design began.
      - The strobe phase depended on the reset release edge.
      - major
      - tone_sync locks the logic's tone phase; reset may be released on any edge.
-     - top bench releases reset 3 clocks after a crossing; the logic bench over all 8 phases is not built yet (pending)
+     - top bench releases reset 3 clocks after a crossing; the logic bench releases it on each of the 8 clock phases of a tone period (logic_bench)
    * - R7
      - The logic supply pin shared the analog supply's name.
      - minor
@@ -90,17 +91,17 @@ Each case was checked against the circuit as built.
    * - C2
      - The clock edge that marks the tone's zero crossing was undefined.
      - major
-     - Fixed. The MCU raises tone_sync on the clock edge at the rising zero crossing; the logic's edge that samples it lies one clock later, and the strobe rises on the crossing edge 8 clocks after that. The clk-to-tone skew allowance is not in the budget yet (pending).
-     - top bench; pending row clk-skew
+     - Fixed. The MCU raises tone_sync on the clock edge at the rising zero crossing; the logic's edge that samples it lies one clock later, and the strobe rises on the crossing edge 8 clocks after that. The datasheet asks for the tone's crossing within 1 ns of that clock edge, and the f0 budget holds it at 0.30 % per ns (lock phase slope from the model bench's AC at slow_cold and fast_hot, by hand).
+     - top bench; datasheet, sections 3 and 5
    * - C3
      - The routed logic's strobe delay is in no bench.
      - major
-     - Not built yet. The flow must bound clk-to-strobe delay and top must apply it.
-     - pending rows flow and strobe-delay
+     - Fixed. The flow bench reports the routed clock-to-pin delays of strobe and sample at the slow, fast and typical Liberty corners; the top and model benches apply them at each analog corner from flow/routed_delays.tcl, and the flow bench holds the routed figures within 0.1 ns of that table.
+     - flow bench (rows logic_setup, logic_hold, delay_table); top and model benches
    * - C4
      - A 40 nA output offset needs mirrors too slow for the strobe budget.
      - major
-     - Still open. Under mismatch the offset of cp - cn reaches tens of mV (ac bench, 30 samples), far beyond 40 nA.
+     - Made moot by correlated double sampling (V2): the offset of cp - cn still reaches tens of mV under mismatch, but the comparator now decides on its change between the two crossings, so the output offset no longer sets f0 (see B6).
      - f0_cal_mismatch
    * - C5
      - No run paired high VDDA with low VDDD for the level shifters.
@@ -147,18 +148,33 @@ note.
    * - B5
      - Trim step 1.81 % at slow_cold with the down span -24.9 % at fast_hot.
      - major
-     - Still open after three laws. The corner spread of the step must shrink first (R_on and R_X tracking).
-     - trim bench
+     - Fixed on the second circuit (V4): with the fixed share of R1 cut and R_X1 following the poly, the step reads 1.754, 1.765 and 1.743 % at tt, slow_cold and fast_hot (fresh-clone run of commit 2849b04). It still reads 1.813 % at one crossing of passives against transistors (pending crossing-trim).
+     - trim bench (trim_step); make crossings
    * - B6
      - cp - cn offset of tens of mV under mismatch.
      - blocker
-     - Still open; offset cancellation or larger mirrors are needed.
-     - ac and top benches with samples; pending
+     - Fixed on the second circuit by correlated double sampling (V2): offsets of cp - cn up to 113 mV under mismatch still calibrate, 981.3 to 1000.4 kHz over 8 samples at tt (fresh-clone run of commit 2849b04).
+     - ac and top benches with samples (f0_cal_mismatch)
    * - B7
      - The d_cosim logic hung once an output port wider than 32 bits set its bit 7, and could not restart after the transient.
      - major
      - Two output ports of at most 32 bits. The AC of the calibrated filter runs in a second ngspice process, and the DC of cp - cn must agree between the two runs within 1 mV.
      - top bench (top_run.tcl)
+   * - B8
+     - sample and strobe left the d_cosim wrapper with no delay, and the XSPICE buffers of the top bench gave them their whole routed delay: the search ended at code 23 (1058.6 kHz) at fast_hot, and done rose at 1 ns while the wrapper's other outputs were unknown.
+     - blocker
+     - Every output of the wrapper keeps its 0.45 ns flop delay, and the buffers add only the rest of the routed delay. The search ends at code 14 at tt and code 27 at fast_hot again.
+     - top and model benches at every corner (f0_cal, cal_time, model_agreement)
+   * - B9
+     - The model's comparator judged cp - cn with no filter noise, so its calibration could not show a decision taken on noise; a noise run of the whole IP from its own operating point fell back to a transient op, as the dr bench's did.
+     - major
+     - The model bench runs a .noise of cpl - cnl at code 14 with ngspice's rshunt at 1 TOhm and the .nodeset of its operating point, checks its gain against its own AC sweep within 1 %, and gives the model the rms noise from 10 kHz to 20 MHz and its correlation over the 0.5 us between sample and strobe (547.8 uV, -0.039 at tt, by hand).
+     - model bench at every corner (cpcn_noise_uv, model_agreement); planted fault ia_mirror_unit (model_q)
+   * - B10
+     - The top bench fed clk and tone_sync to d_cosim through threshold bridges, with tone_sync 0.5 ns after the clock. The bridges act only at analog time points (at 25 of 432 edges at fast_hot the clock was seen 0.5 ns late, at tone_sync's own crossing), and d_cosim drops an input that comes later in one time step than the logic's outputs at 0.45 ns. The fresh-clone CI run of commit 4df795b on the CI machine ended at fast_hot with 1394.5 kHz, where runs on this machine ended at codes 26 and 27 (failures note, item 32).
+     - blocker
+     - The clock and tone_sync are digital sources with exact edges; the MCU's port changes tone_sync and rst_n 10 ns after the clock edge; the transient's steps are at most d_cosim's 1 ns output delay, so d_cosim never cuts a step after an output of the logic (with 5 ns steps the planted fault ia_mirror_unit made the logic's time run backwards in run J). The top and model benches fail when a trial's strobe leaves the tone phase of the first by more than 1 ns. d_cosim's own 1 ns output delay on strobe and sample stays open (top-delay).
+     - top and model benches at every corner (strobe_drift_ns); tests drift_*
 
 4 Review of the plan changes
 ----------------------------
@@ -189,7 +205,7 @@ failing cases worked out by hand; none was simulated in the review.
    * - P3
      - Untrimmed Q at 0.91 leaves 0.03 above its limit, which low poly at -40 C may take (estimate).
      - major
-     - Confirmed at the crossings: Q reads 0.844 at ss with low R and C at 85 C and 1.141 at ff with high R and C at -40 C (section 7; failures note, item 26). Open, pending row crossing-q.
+     - Confirmed at the crossings: Q reads 0.844 at ss with low R and C at 85 C and 1.141 at ff with high R and C at -40 C (section 7; failures note, item 26). Open after three attempts on schematics, the best of which met Q at both crossings but cut the phase margin at fast_hot, code 31, to 43.6 deg; pending row crossing-q.
      - q_untrimmed, every corner; ac bench at the crossings
    * - P4
      - The search truncates, so the final f0 lies up to one step above the threshold, and the offset adds 1.6 % at 3 sigma.
@@ -199,8 +215,8 @@ failing cases worked out by hand; none was simulated in the review.
    * - P5
      - Strobe latency is not in the phase budget; 1 ns costs 0.34 % of f0.
      - major
-     - Same as C2 and C3: the strobe rises on the crossing edge; routed delay and skew are pending.
-     - pending rows flow and strobe-delay
+     - Same as C2 and C3: the strobe rises on the crossing edge, the benches apply the routed delays, and the clock to tone skew is in the f0 budget.
+     - flow, top and model benches; datasheet, section 5
    * - P6
      - The trim law's design ratio gives a 1.85 % ideal step.
      - minor
@@ -252,7 +268,7 @@ schematic unless they name the extracted DOCCII.
    * - V3
      - K sat on compression; the worst of 30 samples gave Q 0.832.
      - major
-     - No shifter and no bypass capacitor, so K is flat to 1 % up to 20 MHz (1.745 at 10 kHz, 1.762 at 1 MHz, schematic). The ac bench prints K at 1 kHz and at 1 MHz from a second MO-CCCA fed as in the mocca bench: 1.744 and 1.746 at tt (by hand, extracted MO-CCCA). K follows IB/IA only with a slope of 0.22, since the device ratio sets it (pending row k-law).
+     - No shifter and no bypass capacitor, so K is flat to 1 % up to 20 MHz (1.745 at 10 kHz, 1.762 at 1 MHz, schematic). The ac bench prints K at 1 kHz and at 1 MHz from a second MO-CCCA fed as in the mocca bench: 1.744 and 1.746 at tt (by hand, extracted MO-CCCA). K follows IB/IA only with a slope of 0.22, since the device ratio sets it. Three attempts at the law reached a slope of 0.82 at best, at a phase margin of 43.8 deg at code 31 (failures note, item 31; pending row k-law).
      - q_untrimmed, q_untrimmed_mismatch; mocca bench; pending k-law
    * - V4
      - A third of R1 was not poly.

@@ -7,8 +7,8 @@ Design failures
 
 Each failure below was met while building the biquad. The run named with it
 is the one that showed it. Every figure here comes from schematic
-simulation unless it says that it comes from the extracted DOCCII; the model
-is not built.
+simulation unless it says that it comes from the extracted DOCCII or
+MO-CCCA, or from the real-number model.
 
 1. MO-CCCA dead at power-up
 ---------------------------
@@ -392,6 +392,69 @@ loop its margin before (item 8), so the MO-CCCA's regulation loop and the
 tap pole must be re-centred with it. Until then the three rows at these
 crossings stand in the pending list.
 
+Three attempts were made in a scratch copy, with every block from its
+schematic (the schematic reads Q 0.905 at ss_rclow_hot where the extracted
+blocks read 0.844); none landed. The table below gives their figures
+(crossing benches of make crossings, run by hand on schematics; stab bench
+at fast_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic today
+     - attempt 1
+     - attempt 2
+     - attempt 3
+   * - Q, ss_rclow_hot / ff_rchigh_cold
+     - 0.905 / 1.127
+     - 0.987 / 1.078
+     - 0.982 / 1.074
+     - 0.910 / 1.134
+   * - largest step at ff_rchigh_cold (%)
+     - 1.852
+     - 1.799
+     -
+     - 1.815
+   * - spans at ss_rclow_hot, up / down (%)
+     - +25.72 / -24.48
+     - +24.93 / -24.29
+     - +24.72 / -24.15
+     - +25.38 / -24.31
+   * - fixed share, ss_rclow_hot / ff_rchigh_cold (%)
+     - 39.2 / 32.3
+     - 40.1 / 35.8
+     - 40.9 /
+     - 40.1 / 35.8
+   * - phase margin at fast_hot, code 31 (deg)
+     - 55.2
+     - 43.6
+     -
+     - 55.2
+
+Attempt 1 fed DOCCII 1 wholly from the constant-gm cell (Mgo_ibd1 9.75/2,
+the iref share removed) and gave DOCCII 2 the 72 % constant-gm share that
+DOCCII 1 had. Q and the step came back within their limits at the
+crossings and the trim rows held at tt, slow_cold and fast_hot, but both
+spans missed at ss_rclow_hot and R_X2, now following the low poly at
+fast_hot, cost the high-pass loop its margin at code 31. Attempt 2 moved
+the constant-gm cell towards strong inversion (Mgn1 and Mgn2 at 2/2, a
+longer Rg) so that its current falls faster than 1/Rg; the spans at
+ss_rclow_hot moved the wrong way. Attempt 3 kept attempt 1's change for
+DOCCII 1 alone and left DOCCII 2 on iref; the margin came back, but Q and
+the step missed again at ff_rchigh_cold.
+
+The step per code follows 0.027 to 0.028 times the poly's share of R1 at
+every crossing, so the step and the downward span both hold only for a
+fixed share between about 36 and 39 %. The share spreads over 4.3 points
+at best (attempt 1) against that 3-point window, because the trim gates'
+R_on does not follow the poly. A third of today's R_X (the fix above)
+would bring the share near 14 % and the step to about 2.3 % (estimate from
+the same fit, not simulated), so it needs new trim strings as well, and
+tripling the X-stage current would add some 48 uA to the VDDA current,
+which reads 384 uA of its 400 uA at tt. The rows stay pending with the
+extracted figures of the whole run.
+
 27. Operating point of the noise run at tt
 ------------------------------------------
 
@@ -400,10 +463,32 @@ its operating point only through ngspice's transient fallback, after
 dynamic gmin, true gmin and source stepping had failed. Its output noise
 spectrum peaks near 1.7 MHz and carries about three times the noise below
 100 kHz of slow_cold and fast_hot, which peak at 1 MHz as the filter
-should. The row read 65.0 dB on it. The cause is not found yet; a
-.nodeset from a converged operating point of the same code, as the model
-bench uses, is the first thing to try. The case stands in the pending
-list as dr-op.
+should. The row read 65.0 dB on it.
+
+Cause: with strobe and sample low, the comparator's input gates (ap and
+an, behind the sampling MIMs) have no DC path but the leakage of the open
+sampling switches. The op and ac runs of the bench converge with them, but
+a noise analysis sets the circuit up again with internal drain and source
+nodes on every device with tnoimod = 1, and there Newton fails on these
+two gates from every start tried. Code 14 selected from the first
+analysis, a converged operating point of that code just before, and a
+.nodeset of every node from it all ended in the transient fallback, whose
+10 us run leaves the bias filters unsettled. A 1 GOhm from ap and an to
+vcm in a copy of the comparator made it converge (dr deck by hand, tt).
+
+Fix: the dr bench sets ngspice's rshunt to 1 TOhm, which gives every node
+a DC path. Both noise runs now converge by dynamic gmin stepping, as every
+other analysis of the deck does. Against the operating point without the
+shunt, the outputs and integrator nodes move by less than 0.4 mV, the
+MO-CCCA's input by 2.3 mV and the comparator's floating gates from 1.650
+to 1.430 V (op at code 14, tt). At tt the spectrum peaks at 986 kHz and
+the row reads 65.43 dB (304.9 uV rms, 805.7 mV full scale, code 14); at
+slow_cold it peaks at 995 kHz and reads 64.68 dB (code 1, dr bench by
+hand, extracted blocks). The post script prints the peak as noise_peak_khz
+and fails when the spectrum has no peak between 300 kHz and 3 MHz. The
+fresh-clone run of commit 2849b04 confirmed it: 65.43, 64.68 and
+64.41 dB with peaks at 986, 995 and 995 kHz at tt, slow_cold and
+fast_hot.
 
 28. Planted layout faults after the drawing steps moved
 -------------------------------------------------------
@@ -414,3 +499,185 @@ named the old lines of docc.tcl and mocca.tcl. The fresh-clone run failed
 on the DOCCII's fault check, because the patch no longer applied. Both
 patches now change the shared steps, and both faults are caught again
 (signoff run on docc and mocca, by hand).
+
+29. Zero-delay logic outputs through d_cosim
+--------------------------------------------
+
+The first way of applying the routed strobe and sample delays took them
+out of the d_cosim wrapper's 0.45 ns flop delay and gave the whole routed
+delay to XSPICE buffers in the top bench. With sample and strobe leaving
+Icarus at the instant of the clock edge, the search at fast_hot ended at
+code 23 (1058.6 kHz) instead of code 27, because the trial at code 24,
+whose lock lies 5 % above the tone, was judged low (model bench, fast_hot,
+by hand). The same version raised done and the code outputs for 0.45 ns
+at the start, while the wrapper's other outputs were still unknown, so the
+top bench read a calibration time of -16.4 us. The wrapper now delays every
+output by 0.45 ns again and the bench's buffers add only the rest of the
+routed delay. The top bench then ends at code 14 (987.4 kHz) at tt and
+code 27 (988.0 kHz) at fast_hot, as before (by hand).
+
+30. Two decks writing one file
+------------------------------
+
+The first version of the calibration transient's record had the top deck
+write the trim code against time to top_code.dat. The second deck of the
+top bench, the AC run at the calibrated code, already writes its code to a
+file of that name, so the record left after the bench held one number and
+the plot script stopped on it (top bench by hand, tt). Before that, the
+record held only the code at time zero, because a vector divided by the
+one-point vector of a measurement keeps one point in ngspice; the level is
+now divided by the measured value as a number. The record is named
+top_calibration.dat.
+
+31. K on the translinear law
+----------------------------
+
+The MO-CCCA's gain K follows IB/IA with a slope d ln K / d ln (IB/IA) of
+0.21, not 1 (cell bench, schematic, tt, IB/IA from 1.5 to 2.5). Its main
+translinear pairs D1/X1 and Pf/Y1 run in moderate inversion for speed, so
+their width ratio sets K, and the weak-inversion replicas D1r/X1r and
+Pfr/Y1r move the wells of X1 and Y1 by only a few mV. Three attempts were
+made on the schematic in a scratch copy; none landed. The table below
+gives their figures at tt (cell bench; the last two rows from the ac and
+stab benches with the MO-CCCA from its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - today
+     - attempt 1
+     - attempt 2
+     - attempt 3
+   * - slope, IB/IA 1.5 to 2.5
+     - 0.21
+     - 0.73
+     - 0.50
+     - 0.82
+   * - K at IB/IA = 2, 10 kHz
+     - 1.758
+     - 1.615
+     - 1.593
+     - 1.678
+   * - -3 dB bandwidth of o3 (MHz)
+     - 188
+     - 108
+     - 68
+     - 65
+   * - output offset of o1 (nA)
+     - -1083
+     - -1988
+     - -12753
+     - -2525
+   * - untrimmed Q (ac bench)
+     - 1.037
+     -
+     -
+     - 1.040
+   * - phase margin, codes 0 / 14 / 31 (deg)
+     - 68.0 / 61.9 / 56.6
+     -
+     -
+     - 57.9 / 50.5 / 43.8
+
+Attempt 1 ran the main pairs at the replicas' current density (D1 and Pf
+24 units of 3/1, X1, Y1, No5 and Po5 28 units, X1r and Y1r 4 units), so
+that the main ratio is 7/8 of the replicas' and K = 0.875 IB/IA. Attempt 2
+took attempt 1 to L = 0.5 with twice the width; gm/Id did not rise, and Pf
+and No1 left saturation. Attempt 3 took attempt 1 to three times the units
+at L = 1, with a wider Nf for Pf's headroom and twice the current in the
+gp driver.
+
+Cause: the well loops force the replicas' DC current ratio to IB/IA, and
+the main pairs follow it at DC, but the filter sees the small-signal ratio
+gm(X1)/gm(D1). Outside deep weak inversion gm/Id falls as the current
+density rises, and X1's density rises with K, so the slope tracks the
+inversion level: 0.73 at 8 times the area, 0.82 at 24 times. A slope near
+0.95 would take about 20 times more area again, and the pole on g1 and gp
+falls with it. Attempt 3 already costs the loop its margin at code 31
+(43.8 deg against 45). The row stays pending as k-law with attempt 3's
+figures, and the MO-CCCA stays as drawn.
+
+32. tone_sync lost between the MCU and the logic
+------------------------------------------------
+
+The fresh-clone CI run of commit 4df795b on the CI machine failed f0_cal
+at fast_hot with 1394.5 kHz, about code 7, where runs H and I of the same
+commit on this machine had ended at code 27 (988.0 kHz). Seven more runs of
+run I's fast_hot deck on this machine (two unchanged; five saving more
+nodes, one of them sharing its core with a busy loop and one without the
+FMA paths of the maths library) ended at code 26 each time (by hand), so
+the search at fast_hot did not repeat from one run to the next. The CI
+run's folders are not kept, so which of its edges went wrong is not known.
+
+Cause: the top bench drove clk and tone_sync as analog pulses with 1 ns
+edges through threshold bridges into d_cosim, with tone_sync crossing
+VDDD/2 0.5 ns after the clock. Two things made the logic's view of
+tone_sync depend on where the analog time points fell:
+
+- The bridges act only at analog time points, and tone_sync's edges began
+  where clk crossed VDDD/2. In a record of every time point of a run at
+  fast_hot, clk read exactly VDDD/2 on that breakpoint at 25 of 432 edges
+  and was first seen 0.5 ns late, at the instant of tone_sync's own
+  crossing (by hand).
+- d_cosim drops an input that comes later in one time step than one of the
+  logic's own outputs. The logic's outputs leave 0.45 ns after the clock
+  edge, just before tone_sync's edge. In a small deck of digital sources
+  into a probe module run by d_cosim, tone_sync 0.5 ns after the clock
+  reached the probe at none of 9 crossings, while 0.3 ns and 5 ns reached
+  it at all 9 (by hand).
+
+A tone_sync missed or taken on a second edge moves the strobe of that trial
+by a clock, 45 degrees of the tone; the phase of cp - cn falls by about 120
+degrees per unit of ln f, so that moves the judged lock by tens of percent
+of f0.
+
+A first fix kept analog pulses, with 0.1 ns edges and tone_sync 0.5 ns
+after the clock. The clock was still seen up to 450 ps late, at 4 of 160
+edges of a 20 us record at fast_hot, because the simulator stepped from
+the start of the clock's ramp to the start of tone_sync's (by hand). A
+second fix made the clock and tone_sync digital sources with tone_sync
+0.5 ns after the edge; the logic then never saw tone_sync at all, and the
+search ended on the missing-tone flag (top bench at three corners, by
+hand), which is how the dropped input was found.
+
+A third version, digital sources with tone_sync and rst_n 10 ns after the
+clock edge and time steps of up to 5 ns, calibrated every corner and
+mismatch sample of the fresh-clone run J (commit c4f7e1a) as before, but
+its planted fault ia_mirror_unit was not caught: the model bench's top deck
+under that fault printed 14 time reversals of the Icarus shim (the logic
+at 25.01095 us asked to go back to 25.01092 us) and the bench failed on
+them instead of giving the model's Q. d_cosim delivers each output of the
+logic 1 ns, its output delay, after the logic gives it; when the time step
+in which the logic gave an output ran on past it by more than that, d_cosim
+cuts the step short, drops the inputs that came later in it, and the step
+that the simulator then takes may end before the logic's time. The analog
+clock of the first bench had kept the steps after each clock edge short;
+the digital clock sets no such step. The same faulted deck, run again on
+this machine, printed 14 time reversals with steps of up to 5 ns and none
+with steps of up to 1 ns, and ended at code 7 and code 8 (by hand).
+
+Fix: the clock and tone_sync are XSPICE digital sources, whose tables of
+edges the top deck writes before its transient, so the logic sees each edge
+at its own instant. The transient's steps are at most 1 ns, d_cosim's
+output delay, so every output of the logic is delivered inside its own step
+and d_cosim never cuts one. The MCU's port changes tone_sync and rst_n
+10 ns after the clock edge. Both benches that run the top deck (top and
+model) fail when the strobe of any trial leaves the tone phase of the first
+by more than 1 ns, the tone-to-clock allowance of the interface.
+
+Found on the way: d_cosim's output delay of 1 ns comes on top of the
+wrapper's 0.45 ns and the routed delay that the bench adds, so the top
+bench's strobe and sample reach the IP about 1 ns later than the routed
+logic would drive them (strobe 1.9 ns after the clock edge at tt, by hand).
+At about 0.3 % of f0 per ns of common delay this moves the transistors'
+calibration against the silicon the flow describes. It is listed as open
+(top-delay).
+
+The 1 ns steps cost time: each run of the top deck took 25 to 32 minutes
+in run K, against 7 to 9 minutes in run J, on this machine with the rest
+of CI beside it. A mend of both, not built yet: give the logic a clock
+table that leads the tone's clock by d_cosim's output delay, and set that
+delay to the longest time step, so the logic's outputs reach the IP at the
+routed delay after the tone's clock edge and every output still falls
+inside its own step.

@@ -39,6 +39,7 @@ module biquad_model #(
     real isat_ua;
     real offset_file_mv;
     real noise_v;
+    real noise_rho;
     real sample_delay_ns;
     real strobe_delay_ns;
 
@@ -319,10 +320,13 @@ module biquad_model #(
         fit_compression();
         offset_file_mv  = value("comp_offset_mv");
         noise_v         = value("cpcn_noise_uv") * 1e-6;
+        noise_rho       = value("cpcn_noise_rho");
         sample_delay_ns = value("sample_delay_ns");
         strobe_delay_ns = value("strobe_delay_ns");
         if (noise_v < 0.0 || sample_delay_ns < 0.0 || strobe_delay_ns < 0.0)
             $fatal(1, "%s: negative noise or delay", PARAMS);
+        if (noise_rho < -1.0 || noise_rho > 1.0)
+            $fatal(1, "%s: noise correlation %g outside -1 to 1", PARAMS, noise_rho);
     end
 
     // ------------------------------------------------------------ state equations
@@ -374,10 +378,11 @@ module biquad_model #(
 
     // ------------------------------------------------------------ comparator
     // Correlated double sampling: cp - cn is held at the falling crossing and
-    // the StrongARM decides on its change up to the strobe. Noise is drawn
-    // independently at both instants, which ignores the flicker share that
-    // the double sampling removes.
+    // the StrongARM decides on its change up to the strobe. The noise at the
+    // strobe keeps the measured correlation with the held noise, so the
+    // change carries only the share that the double sampling leaves.
     real held_v;
+    real held_noise_v;
     real difference_v;
 
     function automatic real noise_draw();
@@ -388,12 +393,13 @@ module biquad_model #(
 
     always @(negedge sample) begin
         #(sample_delay_ns);
-        held_v = cpcn_v + noise_draw();
+        held_noise_v = noise_draw();
+        held_v = cpcn_v + held_noise_v;
     end
 
     always @(posedge strobe) begin
         #(strobe_delay_ns);
-        difference_v = cpcn_v + noise_draw() - held_v;
+        difference_v = cpcn_v + noise_rho * held_noise_v + $sqrt(1.0 - noise_rho * noise_rho) * noise_draw() - held_v;
         decision <= #(LATCH_NS) difference_v * 1e3 > offset_file_mv + offset_mv;
     end
 

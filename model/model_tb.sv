@@ -6,10 +6,12 @@
 
 module model_tb;
 
-    parameter real   TONE_UA   = 10.0;
-    parameter real   F0_SCALE  = 1.0;
-    parameter real   OFFSET_MV = 0.0;
-    parameter int    SEED      = 1;
+    parameter real   TONE_UA         = 10.0;
+    parameter real   F0_SCALE        = 1.0;
+    parameter real   OFFSET_MV       = 0.0;
+    parameter int    SEED            = 1;
+    parameter real   SAMPLE_DELAY_NS = 0.860;
+    parameter real   STROBE_DELAY_NS = 0.787;
 
     // Clock edges, tone and reset release as in benches/top.sp
     localparam real TCLK_NS    = 125.0;
@@ -74,10 +76,11 @@ module model_tb;
 
     cal_search search (.*);
 
-    // flop and buffer delay, as rtl/cal_search_cosim.sv adds it
-    assign #(CLK_Q_NS) sample_q = sample;
-    assign #(CLK_Q_NS) strobe_q = strobe;
-    assign #(CLK_Q_NS) select_q = select;
+    // routed delays of sample and strobe as the top bench applies them, and
+    // the flop and buffer delay that rtl/cal_search_cosim.sv adds to select
+    assign #(SAMPLE_DELAY_NS) sample_q = sample;
+    assign #(STROBE_DELAY_NS) strobe_q = strobe;
+    assign #(CLK_Q_NS)        select_q = select;
 
     // Icarus 13 cannot pass a string parameter by name, so the model reads
     // its default model.params from the folder that vvp runs in.

@@ -39,8 +39,9 @@ module cal_search_cosim (
         .at_code31     (at_code31)
     );
 
-    // Clock-to-output delay of a sky130_fd_sc_hd flop and buffer at 1.8 V,
-    // because d_cosim adds none.
+    // Clock-to-output delay of a sky130_fd_sc_hd flop and buffer at 1.8 V.
+    // d_cosim adds its own output delay of 1 ns after this, which the top
+    // bench does not take out (open item top-delay).
     assign #0.45 status = {sample, strobe, done, tone_missing, at_code0, at_code31, code};
     assign #0.45 taps   = select;
 

@@ -68,3 +68,57 @@ proc simulate {folder name} {
     }
     return $text
 }
+
+# A figure that a deck echoed as "name = value"; a missing or garbled one
+# fails the bench.
+proc echoed {text name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        error "no figure $name"
+    }
+    return $value
+}
+
+# The top deck's calibration transient at the bench's corner, as the top and
+# model benches run it. Every trial's strobe must keep the tone phase of the
+# first, within the tone-to-clock allowance of the interface: a tone_sync
+# that the logic missed or took twice moves it by a clock period.
+set strobe_count      5
+set tone_period       1e-6
+set strobe_drift_max  1e-9
+
+proc calibration_transient {root folder} {
+    deck $root benches/top.sp top.sp [list [routed_delay_params $::env(SIGNOFF_CORNER)]]
+    set tran [simulate $folder top]
+    set times {}
+    for {set k 1} {$k <= $::strobe_count} {incr k} {
+        lappend times [echoed $tran strobe_time_$k]
+    }
+    set drift [measure::phase_drift $times $::tone_period]
+    if {$drift > $::strobe_drift_max} {
+        error "the strobes of the search left the tone phase by [format %.3f [expr {$drift * 1e9}]] ns"
+    }
+    return [list $tran $drift]
+}
+
+# Compiles and runs one Icarus bench in the current folder and returns what
+# it printed; a missing source, a compile error or a run that does not end
+# normally fails the bench.
+proc icarus {root bench sources {options {}}} {
+    set paths {}
+    foreach source $sources {
+        if {![file readable [file join $root $source]]} {
+            error "no $source"
+        }
+        lappend paths [file join $root $source]
+    }
+    if {[catch {exec iverilog -g2012 -o $bench.vvp {*}$options {*}$paths >& compile.log}]} {
+        error "$bench did not compile, see compile.log"
+    }
+    if {[catch {exec vvp -n $bench.vvp > $bench.log 2>@1}]} {
+        error "$bench did not run to its end, see $bench.log"
+    }
+    set channel [open $bench.log]
+    set text [read $channel]
+    close $channel
+    return $text
+}

@@ -6,19 +6,23 @@
 # Under signoff the folder is SIGNOFF_DIR and the RTL is rtl/cal_search.sv.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. flow routed_delays.tcl]
 
 set liberty_folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set liberty [dict create \
     slow [file join $liberty_folder sky130_fd_sc_hd__ss_n40C_1v60.lib] \
-    fast [file join $liberty_folder sky130_fd_sc_hd__ff_100C_1v95.lib]]
+    fast [file join $liberty_folder sky130_fd_sc_hd__ff_100C_1v95.lib] \
+    typical [file join $liberty_folder sky130_fd_sc_hd__tt_025C_1v80.lib]]
 
-# Slacks are timed as the SDC reads, 5 % derate included. The delays of
-# strobe (rising) and sample (falling) are taken without the derate, because
-# the top bench applies them as they are.
+# Slacks are timed as the SDC reads, 5 % derate included, at the slow and
+# fast corners of the flow. The delays of strobe (rising) and sample
+# (falling) are taken without the derate, because the top bench applies them
+# as they are; the typical Liberty is read for those delays only.
 set sta_script {
-    define_corners slow fast
+    define_corners slow fast typical
     read_liberty -corner slow $slow_liberty
     read_liberty -corner fast $fast_liberty
+    read_liberty -corner typical $typical_liberty
     read_verilog $results/6_final.v
     link_design cal_search
     read_sdc $sdc
@@ -57,7 +61,7 @@ set sta_script {
     report_checks -scenes fast -path_delay min -format full_clock_expanded
 
     unset_timing_derate
-    foreach corner {slow fast} {
+    foreach corner {slow fast typical} {
         puts "figure strobe_delay_${corner}_ns [arrival $corner rise strobe]"
         puts "figure sample_delay_${corner}_ns [arrival $corner fall sample]"
     }
@@ -92,6 +96,7 @@ measure::main {
     set channel [open $script w]
     puts $channel [list set slow_liberty [dict get $liberty slow]]
     puts $channel [list set fast_liberty [dict get $liberty fast]]
+    puts $channel [list set typical_liberty [dict get $liberty typical]]
     puts $channel [list set results $results]
     puts $channel [list set sdc [file join $root flow cal_search.sdc]]
     puts $channel $sta_script
@@ -118,14 +123,25 @@ measure::main {
         }
         dict set figures $name $value
     }
-    foreach corner {slow fast} {
-        foreach name {setup_slack hold_slack strobe_delay sample_delay} {
+    foreach {corner names} {
+        slow    {setup_slack hold_slack strobe_delay sample_delay}
+        fast    {setup_slack hold_slack strobe_delay sample_delay}
+        typical {strobe_delay sample_delay}
+    } {
+        foreach name $names {
             if {![dict exists $figures ${name}_${corner}_ns]} {
                 error "OpenSTA gave no ${name}_${corner}_ns"
             }
             measure::figure ${name}_${corner}_ns [dict get $figures ${name}_${corner}_ns]
         }
     }
+    set pairs {}
+    dict for {corner delays} $::routed_delay_ns {
+        foreach signal {strobe sample} {
+            lappend pairs [dict get $delays $signal] [dict get $figures ${signal}_delay_${corner}_ns]
+        }
+    }
+    measure::figure delay_table_error_ns [measure::table_error $pairs]
     measure::figure setup_slack_ns [measure::worst [list [dict get $figures setup_slack_slow_ns] [dict get $figures setup_slack_fast_ns]]]
     measure::figure hold_slack_ns [measure::worst [list [dict get $figures hold_slack_slow_ns] [dict get $figures hold_slack_fast_ns]]]
 }

@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 # ---------------------------------------------------------------- model parameters
 # The bench holds the model to the trim law, so the code that the search
@@ -33,6 +34,7 @@ proc write_params {path} {
         bp_large_mv      200.0
         comp_offset_mv   0.0
         cpcn_noise_uv    0.0
+        cpcn_noise_rho   0.0
         sample_delay_ns  0.0
         strobe_delay_ns  0.0
     } {
@@ -48,25 +50,9 @@ measure::main {
     cd $folder
     write_params model.params
 
-    set sources {}
-    foreach source {tb/logic_tb.sv rtl/cal_search.sv model/biquad_model.sv} {
-        if {![file readable [file join $root $source]]} {
-            error "no $source"
-        }
-        lappend sources [file join $root $source]
-    }
     set options [list -Plogic_tb.F0_CODE0_HZ=[expr {$f0_code0_khz * 1e3}] \
         -Plogic_tb.STEP_RATIO=$step_ratio -Plogic_tb.GUARD_PCT=$guard_pct]
-    if {[catch {exec iverilog -g2012 -o logic_tb.vvp {*}$options {*}$sources >& compile.log}]} {
-        error "the logic bench did not compile, see compile.log"
-    }
-    if {[catch {exec vvp -n logic_tb.vvp > logic.log 2>@1}]} {
-        error "the logic bench did not run to its end, see logic.log"
-    }
-
-    set channel [open logic.log]
-    set text [read $channel]
-    close $channel
+    set text [icarus $root logic_tb {tb/logic_tb.sv rtl/cal_search.sv model/biquad_model.sv} $options]
     foreach line [split $text "\n"] {
         if {[string match "FAIL *" $line]} {
             puts $line

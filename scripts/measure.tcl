@@ -8,8 +8,9 @@ namespace eval measure {
 
 # ---------------------------------------------------------------- tables
 
-# Reads a wrdata table into a list of rows of numbers. An empty, short or
-# non-numeric table is an error, never an empty result.
+# Reads a wrdata table into a list of rows of numbers; lines that start
+# with # are comments. An empty, short or non-numeric table is an error,
+# never an empty result.
 proc measure::read_table {path {columns 2}} {
     if {![file readable $path]} {
         error "no table $path"
@@ -20,7 +21,7 @@ proc measure::read_table {path {columns 2}} {
     while {[gets $channel line] >= 0} {
         incr number
         set line [string trim $line]
-        if {$line eq ""} continue
+        if {$line eq "" || [string index $line 0] eq "#"} continue
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] < $columns} {
             close $channel
@@ -391,15 +392,17 @@ proc measure::phase_margin {rows} {
 
 # ---------------------------------------------------------------- noise
 
-# Root of the integral of a noise density squared between two frequencies,
-# trapezoids on the sweep's own points.
-proc measure::integrated_noise {rows from to} {
+# The pieces of a noise sweep inside from..to, each as {f0 f1 lower upper
+# s0 s1}: the sweep's points f0 and f1 around it, the band's part lower..upper
+# of it, and the squared densities s0 and s1 at f0 and f1, between which the
+# density squared is linear.
+proc measure::noise_segments {rows from to} {
     set freqs [column $rows 0]
     set densities [column $rows 1]
     if {$from < [lindex $freqs 0] || $to > [lindex $freqs end]} {
         error "band $from..$to lies outside the sweep"
     }
-    set total 0.0
+    set segments {}
     for {set i 0} {$i < [llength $freqs] - 1} {incr i} {
         set f0 [lindex $freqs $i]
         set f1 [lindex $freqs [expr {$i + 1}]]
@@ -408,17 +411,130 @@ proc measure::integrated_noise {rows from to} {
         if {$upper <= $lower} continue
         set n0 [lindex $densities $i]
         set n1 [lindex $densities [expr {$i + 1}]]
-        if {![string is double -strict $n0] || $n0 != $n0 || $n1 != $n1} {
+        if {![string is double -strict $n0] || ![string is double -strict $n1] || $n0 != $n0 || $n1 != $n1} {
             error "noise density is not a number"
         }
-        set s0 [expr {$n0 * $n0 + ($n1 * $n1 - $n0 * $n0) * ($lower - $f0) / ($f1 - $f0)}]
-        set s1 [expr {$n0 * $n0 + ($n1 * $n1 - $n0 * $n0) * ($upper - $f0) / ($f1 - $f0)}]
-        set total [expr {$total + 0.5 * ($s0 + $s1) * ($upper - $lower)}]
+        lappend segments [list $f0 $f1 $lower $upper [expr {$n0 * $n0}] [expr {$n1 * $n1}]]
+    }
+    return $segments
+}
+
+# Root of the integral of a noise density squared between two frequencies,
+# trapezoids on the sweep's own points.
+proc measure::integrated_noise {rows from to} {
+    set total 0.0
+    foreach segment [noise_segments $rows $from $to] {
+        lassign $segment f0 f1 lower upper s0 s1
+        set slope [expr {($s1 - $s0) / ($f1 - $f0)}]
+        set at_lower [expr {$s0 + $slope * ($lower - $f0)}]
+        set at_upper [expr {$s0 + $slope * ($upper - $f0)}]
+        set total [expr {$total + 0.5 * ($at_lower + $at_upper) * ($upper - $lower)}]
     }
     if {$total <= 0.0} {
         error "no noise in the band"
     }
     return [expr {sqrt($total)}]
+}
+
+# Frequency of the largest noise density between two frequencies, refined
+# by a parabola through the three points around it on log-log scales. A
+# largest value at either end of the band is no peak and is an error.
+proc measure::noise_peak {rows from to} {
+    set points {}
+    foreach row $rows {
+        lassign $row frequency density
+        if {![string is double -strict $frequency] || ![string is double -strict $density]
+                || $frequency <= 0.0 || $density <= 0.0} {
+            error "noise density '$density' at '$frequency' Hz is not a positive number"
+        }
+        if {$frequency >= $from && $frequency <= $to} {
+            lappend points [list [expr {log10($frequency)}] [expr {log10($density)}]]
+        }
+    }
+    if {[llength $points] < 3} {
+        error "band $from..$to holds [llength $points] points of the sweep"
+    }
+
+    set best 0
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        if {[lindex $points $i 1] > [lindex $points $best 1]} {
+            set best $i
+        }
+    }
+    if {$best == 0 || $best == [llength $points] - 1} {
+        error "noise density has no peak inside $from..$to"
+    }
+
+    # vertex of the parabola through the largest point and its neighbours
+    lassign [lindex $points [expr {$best - 1}]] x0 y0
+    lassign [lindex $points $best] x1 y1
+    lassign [lindex $points [expr {$best + 1}]] x2 y2
+    set slope01 [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set slope12 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set curvature [expr {($slope12 - $slope01) / ($x2 - $x0)}]
+    set vertex [expr {0.5 * ($x0 + $x1) - $slope01 / (2.0 * $curvature)}]
+    return [expr {pow(10.0, $vertex)}]
+}
+
+# Correlation coefficient of a noise voltage between two instants lag
+# apart, from its density over from..to: the integral of S(f) cos(2 pi f lag)
+# over the integral of S(f), with S linear between the points, so the cosine
+# is integrated exactly and a sparse sweep is enough.
+proc measure::noise_correlation {rows from to lag} {
+    if {$lag <= 0.0} {
+        error "lag $lag is not positive"
+    }
+    set segments [noise_segments $rows $from $to]
+    set omega [expr {2.0 * [pi] * $lag}]
+    set power 0.0
+    set product 0.0
+    foreach segment $segments {
+        lassign $segment f0 f1 lower upper s0 s1
+        set slope [expr {($s1 - $s0) / ($f1 - $f0)}]
+        set offset [expr {$s0 - $slope * $f0}]
+        foreach {f sign} [list $upper 1.0 $lower -1.0] {
+            set density [expr {$offset + $slope * $f}]
+            set power [expr {$power + $sign * ($offset * $f + 0.5 * $slope * $f * $f)}]
+            set product [expr {$product + $sign * ($density * sin($omega * $f) / $omega \
+                + $slope * cos($omega * $f) / ($omega * $omega))}]
+        }
+    }
+    if {$power <= 0.0} {
+        error "no noise in the band"
+    }
+    return [expr {$product / $power}]
+}
+
+# Largest difference, in percent, between the gain of a noise run (onoise
+# over inoise, rows of f onoise f inoise) and the magnitude of an AC sweep
+# (rows of f re im) interpolated on log scales at the noise frequencies. A
+# noise run on another operating point than the sweep's shows up here.
+proc measure::noise_gain_error {noise ac} {
+    set freqs [column $ac 0]
+    set magnitudes {}
+    foreach row $ac {
+        lassign $row f re im
+        if {![string is double -strict $re] || ![string is double -strict $im] || hypot($re, $im) <= 0.0} {
+            error "AC magnitude at $f is not a positive number"
+        }
+        lappend magnitudes [expr {log(hypot($re, $im))}]
+    }
+    set logs [lmap f $freqs {expr {log($f)}}]
+    set largest -1.0
+    set hint 0
+    foreach row $noise {
+        lassign $row f output f_again input
+        if {![string is double -strict $output] || ![string is double -strict $input] || $input <= 0.0} {
+            error "noise density at $f is not a positive number"
+        }
+        if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} continue
+        set magnitude [expr {exp([sample $logs $magnitudes [expr {log($f)}] hint])}]
+        set largest [expr {max($largest, 100.0 * abs($output / $input / $magnitude - 1.0))}]
+    }
+    if {$largest < 0.0} {
+        error "no noise frequency lies inside the AC sweep"
+    }
+    return $largest
 }
 
 # Devices ranked by their share of the output noise power, from ngspice's
@@ -559,6 +675,23 @@ proc measure::main {body} {
     }
 }
 
+# Work folder NAME of a model record under OUT_FOLDER, holding a copy of the
+# model.params of a finished model bench run; the process moves into it.
+# Returns the normalised paths of the simulator image and of OUT_FOLDER.
+proc measure::model_folder {params_folder vvp out_folder name} {
+    set params [file join $params_folder model.params]
+    if {![file readable $params]} {
+        error "no $params; name a finished model bench run folder with PARAMS="
+    }
+    set vvp [file normalize $vvp]
+    set out_folder [file normalize $out_folder]
+    set work [file join $out_folder $name]
+    file mkdir $work
+    file copy -force $params [file join $work model.params]
+    cd $work
+    return [list $vvp $out_folder]
+}
+
 # Largest difference over name, first, second and tolerance quadruples, all
 # in mV; one pair apart by more than its tolerance means two mismatch draws.
 proc measure::signature_difference {quadruples} {
@@ -572,6 +705,31 @@ proc measure::signature_difference {quadruples} {
             error "$name differs by [format %.3f $difference] mV between the runs: not one mismatch draw"
         }
         set largest [expr {max($largest, $difference)}]
+    }
+    return $largest
+}
+
+# Largest distance of any instant from the phase of the first one, in the
+# units of the instants: each difference is folded into half a period either
+# side, so instants whole periods apart read 0.
+proc measure::phase_drift {times period} {
+    if {![string is double -strict $period] || !($period > 0)} {
+        error "the period '$period' is not a positive number"
+    }
+    if {[llength $times] < 2} {
+        error "a phase drift needs at least two instants"
+    }
+    foreach time $times {
+        if {![string is double -strict $time] || $time != $time} {
+            error "'$time' is not a number"
+        }
+    }
+    set first [lindex $times 0]
+    set largest 0.0
+    foreach time [lrange $times 1 end] {
+        set difference [expr {$time - $first}]
+        set folded [expr {$difference - $period * round($difference / $period)}]
+        set largest [expr {max($largest, abs($folded))}]
     }
     return $largest
 }
@@ -591,6 +749,64 @@ proc measure::worst {values} {
         }
     }
     return $worst
+}
+
+# Largest distance of a figure from the value a table holds for it, over
+# reference and figure pairs.
+proc measure::table_error {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "no reference and figure pairs"
+    }
+    set largest 0.0
+    foreach {reference value} $pairs {
+        if {![string is double -strict $reference] || ![string is double -strict $value]} {
+            error "'$reference' or '$value' is not a number"
+        }
+        set largest [expr {max($largest, abs($value - $reference))}]
+    }
+    return $largest
+}
+
+# Smallest, largest, mean and sample standard deviation of a set of draws
+proc measure::spread {values} {
+    if {[llength $values] < 2} {
+        error "a spread needs at least two values"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "'$value' is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set count [llength $values]
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [dict create min [tcl::mathfunc::min {*}$values] max [tcl::mathfunc::max {*}$values] \
+        mean $mean sigma [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# Share of the draws inside low..high, both ends included, in percent
+proc measure::yield_pct {values low high} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    if {$high < $low} {
+        error "limits $low..$high are reversed"
+    }
+    set inside 0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+        if {$value >= $low && $value <= $high} {
+            incr inside
+        }
+    }
+    return [expr {100.0 * $inside / [llength $values]}]
 }
 
 # Largest change between neighbouring codes, in percent of the lower of the

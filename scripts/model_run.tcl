@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] .. flow routed_delays.tcl]
 
 # Tone amplitudes of the compression run (model_blocks.sp) and the windows
 # of whole periods in which its band-pass fundamental is read.
@@ -12,12 +13,13 @@ set tone_large_ua   30.0
 set window_small    {2e-6 3e-6}
 set window_large    {5e-6 6e-6}
 
-proc echoed {text name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-        error "no figure $name"
-    }
-    return $value
-}
+# Band of the comparator's input noise (model_noise.sp), the time from the
+# falling crossing that is held to the strobe, and how far the noise run's
+# gain may stray from the AC sweep at code 14 before its operating point is
+# taken for another one
+set noise_band      {1e4 2e7}
+set sample_interval 0.5e-6
+set noise_gain_pct  1.0
 
 # The latch state before the first strobes is not a decision.
 proc trip_point_mv {path threshold} {
@@ -58,6 +60,8 @@ proc block_figures {root folder} {
     simulate $folder model_blocks
     deck $root benches/model_comp.sp model_comp.sp {}
     set comp [simulate $folder model_comp]
+    deck $root benches/model_noise.sp model_noise.sp $seed
+    simulate $folder model_noise
 
     set params [list "# model parameters at corner $::env(SIGNOFF_CORNER), seed $::env(SIGNOFF_SEED)"]
     set f0 {}
@@ -74,9 +78,18 @@ proc block_figures {root folder} {
     lappend params [parameter bp_small_mv [fundamental_mv $tone $::window_small]]
     lappend params [parameter tone_large_ua $::tone_large_ua]
     lappend params [parameter bp_large_mv [fundamental_mv $tone $::window_large]]
-    lappend params "# .noise of the whole IP takes longer than this bench may, so the"
-    lappend params "# model's comparator runs without filter noise here"
-    lappend params [parameter cpcn_noise_uv 0.0]
+    set noise [measure::read_table model_noise.dat 4]
+    set gain_pct [measure::noise_gain_error $noise [lmap row [measure::read_table model_ac_14.dat 9] {lrange $row 3 5}]]
+    if {$gain_pct > $::noise_gain_pct} {
+        error "the noise run's gain strays [format %.2f $gain_pct] % from the AC sweep at code 14"
+    }
+    lassign $::noise_band from to
+    set noise_uv [expr {1e6 * [measure::integrated_noise $noise $from $to]}]
+    set noise_rho [measure::noise_correlation $noise $from $to $::sample_interval]
+    measure::figure cpcn_noise_uv $noise_uv
+    measure::figure cpcn_noise_rho $noise_rho
+    lappend params [parameter cpcn_noise_uv $noise_uv]
+    lappend params [parameter cpcn_noise_rho $noise_rho]
     lappend params [parameter comp_offset_mv [trip_point_mv comp_ramp.dat [echoed $comp half_logic]]]
     lappend params [parameter sample_delay_ns [echoed $comp sample_delay_ns]]
     lappend params [parameter strobe_delay_ns [echoed $comp strobe_delay_ns]]
@@ -88,9 +101,14 @@ proc block_figures {root folder} {
 }
 
 # ---------------------------------------------------------------- model calibration
-# The model reads model.params from the folder that vvp runs in.
+# The model reads model.params from the folder that vvp runs in. sample and
+# strobe reach it with the routed delays that the top bench applies.
 proc model_calibration {root} {
-    exec iverilog -g2012 -o model_tb.vvp [file join $root model/model_tb.sv] \
+    set delays [dict get $::routed_delay_ns [routed_corner $::env(SIGNOFF_CORNER)]]
+    exec iverilog -g2012 -o model_tb.vvp \
+        -Pmodel_tb.SAMPLE_DELAY_NS=[dict get $delays sample] \
+        -Pmodel_tb.STROBE_DELAY_NS=[dict get $delays strobe] \
+        [file join $root model/model_tb.sv] \
         [file join $root model/biquad_model.sv] [file join $root rtl/cal_search.sv] 2>@1
     set failed [catch {exec vvp -n model_tb.vvp > model_tb.log 2>@1}]
     set channel [open model_tb.log]
@@ -107,8 +125,7 @@ proc model_calibration {root} {
 # this bench's own sweep at the code it ends on, which has the same
 # header, seed and netlist and so the same mismatch draw.
 proc transistor_calibration {root folder} {
-    deck $root benches/top.sp top.sp {}
-    set tran [simulate $folder top]
+    set tran [lindex [calibration_transient $root $folder] 0]
     return [expr {int([echoed $tran code_final])}]
 }
 

@@ -14,7 +14,13 @@ proc suffixed {text} {
 
 measure::main {
     set folder [measure::run_folder $argv]
-    set noise [measure::integrated_noise [measure::read_table [file join $folder dr_noise.dat] 2] 1e4 2e6]
+    set spectrum [measure::read_table [file join $folder dr_noise.dat] 2]
+    set noise [measure::integrated_noise $spectrum 1e4 2e6]
+
+    # The spectrum peaks with the band-pass near 1 MHz only on the filter's
+    # own operating point. The peak is printed, and a spectrum without one
+    # between 300 kHz and 3 MHz fails the bench.
+    set peak [measure::noise_peak $spectrum 3e5 3e6]
 
     set channel [open [file join $folder dr_amplitudes.dat]]
     set amplitudes [regexp -all -inline {\S+} [read $channel]]
@@ -32,10 +38,13 @@ measure::main {
         set thd [measure::thd_dbc $tone 1e6 4e-6 10e-6]
         lappend pairs [list $fundamental $thd]
         lappend inputs [list [suffixed $amplitude] $thd]
+        puts [format "tone %5.1f uA peak  bp fundamental %7.1f mV peak  THD %7.2f dBc" \
+            [expr {1e6 * [suffixed $amplitude]}] [expr {1e3 * $fundamental}] $thd]
     }
     set full_scale [measure::amplitude_at_thd $pairs -40.0]
     measure::figure input_1pct_ua [expr {1e6 * [measure::amplitude_at_thd $inputs -40.0]}]
     measure::figure noise_uv [expr {1e6 * $noise}]
+    measure::figure noise_peak_khz [expr {1e-3 * $peak}]
     measure::figure full_scale_mv [expr {1e3 * $full_scale}]
     measure::figure dr_db [expr {20.0 * log10($full_scale / sqrt(2.0) / $noise)}]
 

@@ -3,29 +3,14 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 measure::main {
     set root [pwd]
     set folder $::env(SIGNOFF_DIR)
     cd $folder
 
-    set sources {}
-    foreach source {tb/reset_tb.sv rtl/cal_search.sv} {
-        if {![file readable [file join $root $source]]} {
-            error "no $source"
-        }
-        lappend sources [file join $root $source]
-    }
-    if {[catch {exec iverilog -g2012 -o reset_tb.vvp {*}$sources >& compile.log}]} {
-        error "the reset test did not compile, see compile.log"
-    }
-    if {[catch {exec vvp -n reset_tb.vvp > reset.log 2>@1}]} {
-        error "the reset test did not run to its end, see reset.log"
-    }
-
-    set channel [open reset.log]
-    set text [read $channel]
-    close $channel
+    set text [icarus $root reset_tb {tb/reset_tb.sv rtl/cal_search.sv}]
     foreach line [split $text "\n"] {
         if {[string match "UNKNOWN *" $line]} {
             puts $line

@@ -10,6 +10,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] .. flow routed_delays.tcl]
 
 # Bias lines, against vcm, that both decks print as signature_LINE in mV.
 # They carry no tone, so their average over the tone equals their operating
@@ -20,25 +21,18 @@ source [file join [file dirname [info script]] deck.tcl]
 set signature_lines     {ibd1 ibd2 ia ib ibr1 ibr2}
 set line_tolerance      0.3
 
-proc echoed {text name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-        error "no figure $name"
-    }
-    return $value
-}
-
 measure::main {
     set root [pwd]
     set folder $::env(SIGNOFF_DIR)
     cd $folder
 
     # calibration and tone
-    deck $root benches/top.sp top.sp {}
-    set tran [simulate $folder top]
+    lassign [calibration_transient $root $folder] tran drift
     set code [expr {int([echoed $tran code_final])}]
     foreach name {cal_time_us code_final idd_ua cpcn_tone_mv} {
         measure::figure $name [echoed $tran $name]
     }
+    measure::figure strobe_drift_ns [expr {$drift * 1e9}]
 
     # AC at code 14 and at the calibrated code
     deck $root benches/top_ac.sp top_ac.sp [list ".param code_final=$code"]

@@ -306,6 +306,23 @@ module logic_tb #(
         report(start_edge);
     endtask
 
+    // Counts of a search started again, cleared before its first strobe.
+    task automatic clear_counts();
+        strobes = 0;
+        samples = 0;
+        done_at = -1.0;
+    endtask
+
+    // The end of a search awaited and judged, its code held, the watch closed.
+    task automatic finish_search(input real scale, input real low_hz, input real high_hz,
+                                 input real start_edge, input real expected_ns);
+        wait_done(400);
+        check_result(scale, low_hz, high_hz, start_edge, expected_ns);
+        settle_and_hold();
+        watch_checks();
+        watching = 1'b0;
+    endtask
+
     // One calibration from a reset release at tone phase k.
     task automatic calibrate(input string name, input real percent, input real offset, input int phase);
         real   scale;
@@ -327,11 +344,7 @@ module logic_tb #(
         high_hz = TONE_HZ * (1.0 + (shift + GUARD_PCT) / 100.0);
 
         reset_and_release(phase, release_edge);
-        wait_done(400);
-        check_result(scale, low_hz, high_hz, release_edge, search_ns(phase));
-        settle_and_hold();
-        watch_checks();
-        watching = 1'b0;
+        finish_search(scale, low_hz, high_hz, release_edge, search_ns(phase));
     endtask
 
     // ------------------------------------------------------------------ restart and override
@@ -358,14 +371,8 @@ module logic_tb #(
             @(negedge clk);
             check(code === 5'(UNTRIMMED) && done === 1'b0 && strobe === 1'b0 && sample === 1'b0,
                   $sformatf("after restart code %0d done %b strobe %b sample %b", code, done, strobe, sample));
-            strobes = 0;
-            samples = 0;
-            done_at = -1.0;
-            wait_done(400);
-            check_result(scale_for(-11.0), low_hz, high_hz, restart_edge, search_ns(5));
-            settle_and_hold();
-            watch_checks();
-            watching = 1'b0;
+            clear_counts();
+            finish_search(scale_for(-11.0), low_hz, high_hz, restart_edge, search_ns(5));
         end
 
         // after done, at a new f0
@@ -376,16 +383,10 @@ module logic_tb #(
         wait_done(400);
         f0_scale = scale_for(17.5);
         restart_at(0, restart_edge);
-        strobes = 0;
-        samples = 0;
-        done_at = -1.0;
+        clear_counts();
         @(negedge clk);
         check(code === 5'(UNTRIMMED) && done === 1'b0, $sformatf("after restart code %0d done %b", code, done));
-        wait_done(400);
-        check_result(scale_for(17.5), low_hz, high_hz, restart_edge, search_ns(0));
-        settle_and_hold();
-        watch_checks();
-        watching = 1'b0;
+        finish_search(scale_for(17.5), low_hz, high_hz, restart_edge, search_ns(0));
     endtask
 
     task automatic override_cases();
@@ -434,14 +435,8 @@ module logic_tb #(
         drop_edge = $realtime;
         @(negedge clk);
         check(code === 5'(UNTRIMMED) && done === 1'b0, $sformatf("after the override code %0d done %b", code, done));
-        strobes = 0;
-        samples = 0;
-        done_at = -1.0;
-        wait_done(400);
-        check_result(scale_for(-16.0), low_hz, high_hz, drop_edge, search_ns(3));
-        settle_and_hold();
-        watch_checks();
-        watching = 1'b0;
+        clear_counts();
+        finish_search(scale_for(-16.0), low_hz, high_hz, drop_edge, search_ns(3));
     endtask
 
     // ------------------------------------------------------------------ missing tone

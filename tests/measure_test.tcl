@@ -106,6 +106,43 @@ fails tian_sweeps {measure::tian [table tian_voltage.dat 6] [lrange [table tian_
 # ---------------------------------------------------------------- noise and range
 check noise_flat {[near [measure::integrated_noise [table noise_flat.dat] 1e4 2e6] 5.6427e-9 0.01e-9]}
 fails noise_band {measure::integrated_noise [table noise_flat.dat] 1e2 2e6} "*outside*"
+fails noise_garbled {measure::integrated_noise {{0 1e-9} {1e6 x}} 0 1e6} "*not a number"
+
+proc magnitudes {rows {every 1}} {
+    set result {}
+    for {set i 0} {$i < [llength $rows]} {incr i $every} {
+        lassign [lindex $rows $i] frequency re im
+        lappend result [list $frequency [expr {hypot($re, $im)}]]
+    }
+    return $result
+}
+check noise_peak_off_grid {[near [measure::noise_peak [magnitudes [table bandpass_900k_q08.dat 3]] 3e5 3e6] 0.9e6 1e3]}
+check noise_peak_coarse {[near [measure::noise_peak [magnitudes [table bandpass_1000k_q1.dat 3] 7] 3e5 3e6] 1e6 1e4]}
+fails noise_peak_flat {measure::noise_peak [table noise_flat.dat] 1e4 2e6} "*no peak inside*"
+fails noise_peak_edge {measure::noise_peak [magnitudes [table bandpass_1000k_q1.dat 3]] 3e5 8e5} "*no peak inside*"
+fails noise_peak_garbled {measure::noise_peak {{1e5 1e-7} {2e5 abc} {3e5 1e-7}} 1e5 3e5} "*not a positive number"
+fails noise_peak_missing {measure::noise_peak {} 3e5 3e6} "*holds 0 points*"
+
+check noise_correlation_flat {[near [measure::noise_correlation [table noise_flat.dat] 1e4 2e6 1e-7] 0.75558 0.001]}
+set ramp [list {0 0} [list 5e5 [expr {sqrt(5e5)}]] {1e6 1e3}]
+check noise_correlation_ramp {[near [measure::noise_correlation $ramp 0 1e6 0.25e-6] 0.46267 0.001]}
+check noise_correlation_anti {[near [measure::noise_correlation $ramp 0 1e6 0.5e-6] [expr {-4.0 / [measure::pi] ** 2}] 0.001]}
+fails noise_correlation_band {measure::noise_correlation [table noise_flat.dat] 1e2 2e6 1e-7} "*outside*"
+fails noise_correlation_lag {measure::noise_correlation [table noise_flat.dat] 1e4 2e6 0} "*not positive"
+fails noise_correlation_garbled {measure::noise_correlation {{0 0} {1e6 x}} 0 1e6 1e-7} "*not a number"
+set bandpass [table bandpass_1000k_q1.dat 3]
+set matched {}
+set doubled {}
+foreach f {3e5 1e6 2.5e6} {
+    set magnitude [expr {2e4 / hypot(1.0, ($f / 1e6 - 1e6 / $f))}]
+    lappend matched [list $f [expr {1e-9 * $magnitude}] $f 1e-9]
+    lappend doubled [list $f [expr {2e-9 * $magnitude}] $f 1e-9]
+}
+check noise_gain_matched {[measure::noise_gain_error $matched $bandpass] < 0.05}
+check noise_gain_doubled {[near [measure::noise_gain_error $doubled $bandpass] 100.0 0.1]}
+fails noise_gain_outside {measure::noise_gain_error {{1e3 1e-9 1e3 1e-9}} $bandpass} "no noise frequency*"
+fails noise_gain_garbled {measure::noise_gain_error {{1e6 1e-9 1e6 -}} $bandpass} "*not a positive number"
+
 set pairs {{1e-6 -70.0} {4e-6 -55.0} {16e-6 -35.0} {32e-6 -20.0}}
 check thd_point {[near [measure::amplitude_at_thd $pairs -40.0] [expr {exp(log(4e-6) + 0.75 * log(4.0))}] 1e-9]}
 fails thd_point_never {measure::amplitude_at_thd {{1e-6 -70.0} {2e-6 -60.0}} -40.0} "*stays below*"
@@ -145,6 +182,18 @@ fails signature_short {measure::signature_difference {cp-cn 1 1 1 ibd1 2 2 0.1}}
 fails signature_first_larger {measure::signature_difference {cp-cn 5 2 1 ibd1 1 1 0.1 ibd2 1 1 0.1 ia 1 1 0.1}} "cp-cn differs by 3.000 mV*"
 fails signature_second_larger {measure::signature_difference {cp-cn 2 5 1 ibd1 1 1 0.1 ibd2 1 1 0.1 ia 1 1 0.1}} "cp-cn differs by 3.000 mV*"
 
+# ---------------------------------------------------------------- strobe phase
+# Strobes of a search at fast_hot, one of them a clock (125 ns) late
+set strobes {29.0122e-6 33.0122e-6 37.1372e-6 41.0122e-6 45.0123e-6}
+check drift_one_clock {[near [measure::phase_drift $strobes 1e-6] 125e-9 1e-12]}
+check drift_in_phase {[near [measure::phase_drift {29.0122e-6 33.0122e-6 37.0121e-6} 1e-6] 0.1e-9 1e-13]}
+check drift_early {[near [measure::phase_drift {0 1.0 2.9} 1.0] 0.1 1e-12]}
+check drift_larger_last {[near [measure::phase_drift {0 1.1 2.3} 1.0] 0.3 1e-12]}
+check drift_larger_first {[near [measure::phase_drift {2.3 1.1 0} 1.0] 0.3 1e-12]}
+fails drift_one {measure::phase_drift {1.0} 1.0} "*at least two*"
+fails drift_garbled {measure::phase_drift {1.0 x 2.0} 1.0} "'x' is not a number"
+fails drift_no_period {measure::phase_drift {1.0 2.0} 0} "*not a positive number"
+
 # ---------------------------------------------------------------- extracted devices
 set drawn [file join $cases devices_schematic.spice]
 set extracted [file join $cases devices_extracted.spice]
@@ -171,12 +220,32 @@ fails json_no_key {measure::json_number $metrics detailedroute__route__wirelengt
 fails json_no_file {measure::json_number [file join $cases nothing.json] detailedroute__route__drc_errors} "no metrics file *"
 check worst_slack_slow {[measure::worst {0.136 1.386}] == 0.136}
 check worst_slack_fast {[measure::worst {1.386 0.136}] == 0.136}
+check table_error_later {[near [measure::table_error {1.599 1.620 0.542 0.541}] 0.021 1e-9]}
+check table_error_earlier {[near [measure::table_error {1.599 1.400 0.542 0.541}] 0.199 1e-9]}
+check table_error_first {[near [measure::table_error {0.542 0.942 1.599 1.600}] 0.400 1e-9]}
+fails table_error_odd {measure::table_error {1.599 1.620 0.542}} "no reference*"
+fails table_error_garbled {measure::table_error {1.599 1.6x 0.542 0.541}} "*not a number"
+
+# ---------------------------------------------------------------- draws
+set spread [measure::spread {1.0 4.0 2.0 3.0}]
+check spread_ends {[dict get $spread min] == 1.0 && [dict get $spread max] == 4.0}
+check spread_mean {[near [dict get $spread mean] 2.5 1e-12]}
+check spread_sigma {[near [dict get $spread sigma] 1.29099 1e-5]}
+fails spread_one {measure::spread {1.0}} "*at least two*"
+fails spread_garbled {measure::spread {1.0 nan 2.0}} "*not a number"
+check yield_half {[near [measure::yield_pct {1.0 2.0 3.0 4.0} 2.0 3.0] 50.0 1e-12]}
+check yield_none {[measure::yield_pct {1.0 4.0} 2.0 3.0] == 0.0}
+fails yield_reversed {measure::yield_pct {1.0 2.0} 3.0 2.0} "*reversed"
+fails yield_garbled {measure::yield_pct {1.0 -} 0.0 2.0} "*not a number"
 
 # ---------------------------------------------------------------- bad input
 fails missing_table {measure::read_table [file join $cases nothing.dat] 3} "no table*"
 fails garbled_table {measure::read_table [file join $cases garbled.dat] 3} "*not a number*"
 fails short_table {measure::read_table [file join $cases short.dat] 3} "*holds 1 rows*"
 fails narrow_table {measure::read_table [file join $cases noise_flat.dat] 3} "*columns*"
+set commented [table commented.dat 3]
+check commented_rows {[llength $commented] == 3 && [lindex $commented 1 0] == 10.0 && [lindex $commented 2 2] == -56.8}
+fails comments_only {measure::read_table [file join $cases comments_only.dat] 3} "*holds 0 rows*"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
