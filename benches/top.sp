@@ -21,11 +21,12 @@ top: whole biquad calibrating itself, then a tone at the final code
 .param vdd=3.3 vdd_logic=1.8
 .param adc_load=1
 .param sample_delay=0.410n strobe_delay=0.337n
-.param tclk=125n tfirst=10.5n tmcu=10n tstop=54u
+.param tclk=125n tfirst=10.5n tmcu=10n tlead=5n tstop=54u
 .param tramp=2u trelease={tfirst + 131*tclk + tmcu} tedge=1n
 .csparam tclk={tclk}
 .csparam tfirst={tfirst}
 .csparam tmcu={tmcu}
+.csparam tlead={tlead}
 .csparam tstop={tstop}
 
 * ---------------------------------------------------------------- supplies
@@ -53,11 +54,15 @@ ctone iin 0 2p
 * edge at its own instant; as analog pulses through threshold bridges they
 * were seen only at analog time points (failures note, item 32).
 * tmcu is a port's delay of 10 ns.
-* d_cosim delivers each output of the logic 1 ns (its output delay) after
+* d_cosim delivers each output of the logic tlead (its output delay) after
 * the logic gives it. When a time step runs past an output by more than
 * that, d_cosim cuts the step short, drops the inputs that came later in it
 * and may ask the logic to step back in time (failures note, item 32), so
-* the transient's steps are at most 1 ns long.
+* the transient's steps are at most tlead long. The logic's clock and
+* tone_sync tables lead the MCU's edges by tlead, so that its outputs reach
+* the IP at the routed delay after the MCU's clock edge. rst_n and the
+* decision reach the logic tlead later in its own time: rst_n rises 15 ns
+* after a logic edge and the decision is read about 120 ns after its strobe.
 * rst_n rises 14.6 us after VDDA reaches 90 %, the least reset time. While
 * hold is high, the conveyors' nc and the amplifier's nref charge their
 * filter MIMs from 1 to 2 uA, and both blocks drive tens of uA into the
@@ -81,7 +86,7 @@ rocode ocode_src ocode 50
 * ---------------------------------------------------------------- search logic through d_cosim
 .model to_logic adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=60p fall_delay=60p
 .model from_logic dac_bridge out_low=0 out_high={vdd_logic} t_rise=150p t_fall=150p
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_search.vvp"]
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cal_search.vvp"] delay={tlead}
 ain [rst_n decision restart override_en ocode ocode ocode ocode ocode] [drst ddec drestart doverride docode4 docode3 docode2 docode1 docode0] to_logic
 alogic [dclk drst dsync ddec drestart doverride docode4 docode3 docode2 docode1 docode0] [dsample dstrobe ddone dmissing dat0 dat31 dc4 dc3 dc2 dc1 dc0 dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] search
 aout [dsample_routed dstrobe_routed ddone dc4 dc3 dc2 dc1 dc0] [asample astrobe done c4 c3 c2 c1 c0] from_logic
@@ -153,14 +158,15 @@ csamhp hp_s 0 {2p*adc_load + 1a}
 .control
 set num_threads=1
 
-* tables of the MCU's clock and tone_sync, one edge a line, up to tstop;
-* echo gives 6 digits, which hold these edges on their 0.5 ns grid exactly
+* tables of the MCU's clock and tone_sync as the logic sees them, tlead
+* early, one edge a line, up to tstop; echo gives 6 digits, which hold these
+* edges on their 0.5 ns grid exactly
 echo "0 0s" > top_clk.stim
 echo "0 0s" > top_sync.stim
 let k = 0
 let edges = floor((tstop - tfirst) / tclk) + 1
 while k < edges
-  let t_rise = tfirst + k*tclk
+  let t_rise = tfirst + k*tclk - tlead
   let t_fall = t_rise + tclk/2
   echo "$&t_rise 1s" >> top_clk.stim
   echo "$&t_fall 0s" >> top_clk.stim
@@ -175,7 +181,7 @@ end
 
 save v(bp) v(strobe) v(xdut.xcore.cp) v(xdut.xcore.cn) v(done) v(rst_n) v(vddd) i(vvdda) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(vcm) v(xdut.xcore.ibd1) v(xdut.xcore.ibd2) v(xdut.xcore.ia) v(xdut.xcore.ib) v(xdut.xcore.ibr1) v(xdut.xcore.ibr2)
-tran 2n $&tstop 0 1n
+tran 2n $&tstop 0 $&tlead
 meas tran vl find v(vddd) at=1u
 let half = vl / 2
 set high = "$&vl"

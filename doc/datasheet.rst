@@ -437,9 +437,8 @@ significant one.
 The f0 error after calibration is budgeted as the table below gives,
 from the plan's budget (architecture, second edition, section 5.3). The
 routed delays of sample and strobe are no longer a budget line, because
-the top bench applies them at each corner (section 8), with d_cosim's own
-1 ns on top (open, section 8); the MCU's clock to tone skew (section 3)
-takes their place.
+the top bench applies them at each corner (section 8); the MCU's clock to
+tone skew (section 3) takes their place.
 
 .. list-table::
    :header-rows: 1
@@ -609,9 +608,11 @@ and model benches apply them at each analog corner by its process, as the
 table below gives (flow/routed_delays.tcl, from the flow run of commit
 a6e9829 by hand). The flow bench's delay_table row holds the routed delays
 within 0.1 ns of the table, and read 0.0003 ns (run E). In the top bench
-d_cosim adds its own output delay of 1 ns after them, so strobe and sample
-reach the IP about 1 ns late there (strobe 1.9 ns after the clock edge at
-tt, by hand); at about 0.30 % of f0 per ns this is open (top-delay).
+d_cosim adds its own output delay of 5 ns after them, and the logic's clock
+table leads the MCU's clock by the same 5 ns, which takes it out: the
+strobe crossed VDDD/2 at the IP 0.9, 1.7 and 0.6 ns after the MCU's clock
+edge at tt, slow_cold and fast_hot (top bench by hand, extracted DOCCII and
+MO-CCCA, the other blocks from their schematics).
 
 .. list-table::
    :header-rows: 1

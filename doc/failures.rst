@@ -659,25 +659,34 @@ with steps of up to 1 ns, and ended at code 7 and code 8 (by hand).
 
 Fix: the clock and tone_sync are XSPICE digital sources, whose tables of
 edges the top deck writes before its transient, so the logic sees each edge
-at its own instant. The transient's steps are at most 1 ns, d_cosim's
-output delay, so every output of the logic is delivered inside its own step
-and d_cosim never cuts one. The MCU's port changes tone_sync and rst_n
+at its own instant. The transient's steps are at most d_cosim's output
+delay (1 ns at first, 5 ns after the mend below), so every output of the
+logic is delivered inside its own step and d_cosim never cuts one. The MCU's port changes tone_sync and rst_n
 10 ns after the clock edge. Both benches that run the top deck (top and
 model) fail when the strobe of any trial leaves the tone phase of the first
 by more than 1 ns, the tone-to-clock allowance of the interface.
 
-Found on the way: d_cosim's output delay of 1 ns comes on top of the
+Found on the way: d_cosim's output delay of 1 ns came on top of the
 wrapper's 0.45 ns and the routed delay that the bench adds, so the top
-bench's strobe and sample reach the IP about 1 ns later than the routed
+bench's strobe and sample reached the IP about 1 ns later than the routed
 logic would drive them (strobe 1.9 ns after the clock edge at tt, by hand).
-At about 0.3 % of f0 per ns of common delay this moves the transistors'
-calibration against the silicon the flow describes. It is listed as open
-(top-delay).
+At about 0.3 % of f0 per ns of common delay this moved the transistors'
+calibration against the silicon the flow describes. The 1 ns steps also
+cost time: each run of the top deck took 25 to 32 minutes in run K, against
+7 to 9 minutes in run J, on this machine with the rest of CI beside it.
 
-The 1 ns steps cost time: each run of the top deck took 25 to 32 minutes
-in run K, against 7 to 9 minutes in run J, on this machine with the rest
-of CI beside it. A mend of both, not built yet: give the logic a clock
-table that leads the tone's clock by d_cosim's output delay, and set that
-delay to the longest time step, so the logic's outputs reach the IP at the
-routed delay after the tone's clock edge and every output still falls
-inside its own step.
+Mend of both: d_cosim's output delay is set to 5 ns, the longest time step
+of the transient, and the logic's clock and tone_sync tables lead the MCU's
+edges by the same 5 ns. The logic's outputs then reach the IP at the routed
+delay after the MCU's clock edge, and every output is still delivered
+inside its own step. rst_n and the decision reach the logic 5 ns later in
+its own time, which the search does not feel: rst_n is taken 115 ns after
+its release on the same edge as before, and the decision is read about
+120 ns after its strobe. With it the strobe rose 0.9, 1.7 and 0.6 ns after
+the MCU's clock edge at tt, slow_cold and fast_hot, the codes (14, 2, 27)
+and f0 equalled run K's, each run of the top deck took about 7 minutes
+alone, and the model bench under the planted fault ia_mirror_unit printed
+no time reversal at tt and slow_cold and missed model_q there (1.140 and
+1.162); at fast_hot it stopped before its top deck, on the model's fit of
+code 0 under the fault (top bench at three corners and faulted model bench
+at three corners, by hand).

@@ -24,8 +24,9 @@ proc routed_corner {corner} {
 
 # .param line of the top bench at an analog corner. The d_cosim wrapper
 # already delays every output by a flop's 0.45 ns, so the bench adds the
-# rest of the routed delay. d_cosim's own output delay of 1 ns comes on top
-# of both (open item top-delay).
+# rest of the routed delay. d_cosim's own output delay comes on top of
+# both; the top bench takes it out by running the logic's clock that much
+# early.
 set wrapper_delay_ns 0.45
 
 proc routed_delay_params {corner} {

@@ -40,8 +40,8 @@ module cal_search_cosim (
     );
 
     // Clock-to-output delay of a sky130_fd_sc_hd flop and buffer at 1.8 V.
-    // d_cosim adds its own output delay of 1 ns after this, which the top
-    // bench does not take out (open item top-delay).
+    // d_cosim adds its own output delay after this; the top bench's clock
+    // table leads the MCU's clock by that delay, which takes it out.
     assign #0.45 status = {sample, strobe, done, tone_missing, at_code0, at_code31, code};
     assign #0.45 taps   = select;
 

@@ -64,7 +64,7 @@ The specification's THD limit (at most -40 dBc at 10 uA, stretch -50 dBc) is jud
 
 At the six crossings of the specification's ranges (make crossings, by hand, extracted blocks; design review, section 7) every block works and the top bench calibrates at both passive crossings it ran (1011.6 kHz at ss with low R and C at -40 C, 971.6 kHz at ff with high R and C at 85 C). Three rows miss there: untrimmed Q reads 0.844 and 1.141, the largest trim step 1.813 % and the downward span -24.72 % at the worst crossings. Their common cause is the transistors' share of R1 and R2 (failures note, item 26); they stand in `signoff/pending` as crossing-q and crossing-trim. The ac bench also prints K at 1 kHz and at 1 MHz from a second MO-CCCA fed as in its own bench: 1.744 and 1.746 at tt (by hand, extracted).
 
-The search logic has an MCU interface (restart, a code override, and status: done, a missing tone, a result at code 0 or 31). Its stock OpenROAD flow on sky130_fd_sc_hd meets setup with 0.136 ns and hold with 0.168 ns of slack at the slow and fast corners with a 5 % derate, with no routing violation (369 cells). The routed clock-to-output delays of strobe and sample (1.60 and 1.78 ns slow, 0.79 and 0.86 ns typical, 0.54 and 0.58 ns fast) are what the top and model benches apply at each corner, and the flow checks the table they read within 0.1 ns (0.0003 ns). In the top bench d_cosim adds its own output delay of 1 ns on top, so strobe and sample reach the IP about 1 ns late there; that is listed as open (top-delay). The self-checking logic bench around the real-number model read 0 failures over 174 cases (2077 checks), the planted polarity slip was caught, and the Icarus reset test read 0 unknown outputs over 463 samples. All of these come from run E; the flow and logic figures read the same in run D (commit 3f7515f).
+The search logic has an MCU interface (restart, a code override, and status: done, a missing tone, a result at code 0 or 31). Its stock OpenROAD flow on sky130_fd_sc_hd meets setup with 0.136 ns and hold with 0.168 ns of slack at the slow and fast corners with a 5 % derate, with no routing violation (369 cells). The routed clock-to-output delays of strobe and sample (1.60 and 1.78 ns slow, 0.79 and 0.86 ns typical, 0.54 and 0.58 ns fast) are what the top and model benches apply at each corner, and the flow checks the table they read within 0.1 ns (0.0003 ns). In the top bench the logic's clock table leads the MCU's clock by d_cosim's own output delay of 5 ns, so strobe and sample reach the IP at the routed delay after the MCU's clock edge. The self-checking logic bench around the real-number model read 0 failures over 174 cases (2077 checks), the planted polarity slip was caught, and the Icarus reset test read 0 unknown outputs over 463 samples. All of these come from run E; the flow and logic figures read the same in run D (commit 3f7515f).
 
 The real-number model (model/) takes every parameter from simulations of the whole IP at its corner, the filter noise at the comparator's input included (548, 478 and 602 uV rms at tt, slow_cold and fast_hot; run E, model bench, extracted blocks), and runs the same search RTL. Its search ends one code lower than the transistors', one trim step higher in f0, at every corner: 1.74, 1.72 and 1.74 % apart (limit 2 %; run E, model bench). The planted bias fault, one unit of IA's output mirror left out, raised the model's Q at its calibrated code from 1.016 to 1.140 and was caught by the model_q row (limit 1.12; run E, fault check). Over 1,000 mismatch draws of the calibration at tt (make model-yield by hand, run E's parameters), every f0 ended within 3 % of 1 MHz, from 984.8 to 1011.1 kHz.
 
