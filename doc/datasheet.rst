@@ -161,7 +161,7 @@ the falling zero crossing, and strobe fires the StrongARM at the next
 rising crossing, so the comparator sees (cp - cn)(rising) - (cp - cn)(falling)
 and the DC offset of cp - cn cancels. A high decision (f0 above the tone)
 keeps the bit. The search ends 28.74 us after the release with done high
-(top bench, run K).
+(top bench, run L).
 
 ::
 
@@ -211,13 +211,14 @@ d_cosim. The corners are tt (3.3 V, 27 C, VDDD 1.8 V), slow_cold (ss,
 3.0 V, -40 C, poly and MIM high, VDDD 1.62 V) and fast_hot (ff, 3.6 V,
 85 C, poly and MIM low, VDDD 1.98 V).
 
-The rows of the top bench come from run K, a whole CI run in a fresh clone
-of commit 1645102 with an empty HOME, after the bench's MCU clock and
-tone_sync became digital sources and its time steps were held to 1 ns
-(failures note, item 32). Its calibrated codes and f0 at the three corners
-and the 8 mismatch samples equal those of run H (commit 4df795b), which gave
-run E's figures; the release of rst_n now lies 10 ns after its clock edge,
-and the finer steps moved the THD at slow_cold from -50.646 to -50.652 dBc.
+The rows of the top bench come from run L, a whole CI run in a fresh clone
+of commit 2d063a0 with an empty HOME, after the bench's MCU clock and
+tone_sync became digital sources whose edges lead by d_cosim's output delay
+(failures note, item 32), so that strobe and sample reach the IP at the
+routed delay, 1 ns earlier than in run E. Its calibrated codes and f0 at
+the three corners and at 7 of the 8 mismatch samples equal run E's; mismatch
+sample 3 ended at code 11 (1000.7 kHz) where run E ended at code 12
+(984.1 kHz). The release of rst_n now lies 10 ns after its clock edge.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +237,7 @@ and the finer steps moved the THD at slow_cold from -50.646 to -50.652 dBc.
      - top
    * - f0 after calibration, 8 mismatch samples (kHz)
      - 970 to 1030
-     - 981.3 to 1000.4
+     - 981.3 to 1000.7
      -
      -
      - top
@@ -249,7 +250,7 @@ and the finer steps moved the THD at slow_cold from -50.646 to -50.652 dBc.
    * - band-pass THD, 10 uA peak at 1 MHz (dBc)
      - at most -40 (stretch -50)
      - -59.0
-     - -50.7
+     - -50.6
      - -54.8
      - top
    * - VDDA current, from the transient (uA)
@@ -352,7 +353,8 @@ extracted netlists: the DOCCII's current gain error is 2.48, 2.22 and
 The untrimmed f0 spreads from 808 to 1236 kHz over the three corners, and
 the calibration brings it within 1.9 % of 1 MHz at the corners and over the
 mismatch samples. The table gives f0 at the untrimmed code 14 and after
-calibration, from the top bench of run E.
+calibration, from the top bench of run L; run E gave the same figures but
+for mismatch sample 3 (code 12, 984.1 kHz, Q 0.986).
 
 .. list-table::
    :header-rows: 1
@@ -389,9 +391,9 @@ calibration, from the top bench of run E.
      - 1.014
    * - tt, mismatch sample 3
      - 950.9
-     - 12
-     - 984.1
-     - 0.986
+     - 11
+     - 1000.7
+     - 0.980
    * - tt, mismatch sample 4
      - 1000.4
      - 14

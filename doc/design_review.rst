@@ -174,7 +174,7 @@ note.
      - The top bench fed clk and tone_sync to d_cosim through threshold bridges, with tone_sync 0.5 ns after the clock. The bridges act only at analog time points (at 25 of 432 edges at fast_hot the clock was seen 0.5 ns late, at tone_sync's own crossing), and d_cosim drops an input that comes later in one time step than the logic's outputs at 0.45 ns. The fresh-clone CI run of commit 4df795b on the CI machine ended at fast_hot with 1394.5 kHz, where runs on this machine ended at codes 26 and 27 (failures note, item 32).
      - blocker
      - The clock and tone_sync are digital sources with exact edges; the MCU's port changes tone_sync and rst_n 10 ns after the clock edge; the transient's steps are at most d_cosim's output delay of 5 ns, so d_cosim never cuts a step after an output of the logic (with 5 ns steps and the default 1 ns delay the planted fault ia_mirror_unit made the logic's time run backwards in run J), and the logic's clock table leads the MCU's by that delay, so strobe and sample reach the IP at the routed delay. The top and model benches fail when a trial's strobe leaves the tone phase of the first by more than 1 ns.
-     - top and model benches at every corner (strobe_drift_ns); tests drift_*
+     - top and model benches at every corner (strobe_drift_ns); tests drift_*; run L (fresh-clone CI of commit 2d063a0, faults 3 of 3 caught)
 
 4 Review of the plan changes
 ----------------------------

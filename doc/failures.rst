@@ -690,3 +690,6 @@ no time reversal at tt and slow_cold and missed model_q there (1.140 and
 1.162); at fast_hot it stopped before its top deck, on the model's fit of
 code 0 under the fault (top bench at three corners and faulted model bench
 at three corners, by hand).
+The fresh-clone CI run L of that commit (2d063a0, empty HOME) ended
+SIGNOFF PASS on all three configurations in 50 minutes, with the three
+planted faults caught.

@@ -23,7 +23,7 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-circuit bench simulates the two blocks' extracted netlists (Magic, capacitance only); the bias, the lag replicas, the trim strings, the level shifters and the comparator are simulated from their schematics. The headroom row finds each probed device of the conveyors and the amplifier in their extracted netlists by its size and nets. The figures below come from run E, a whole CI run in a fresh clone of commit 2849b04 with an empty HOME, unless they name another run. The top bench's rows come from run K, a whole CI run in a fresh clone of commit 1645102 with an empty HOME, after the bench's MCU clock and tone_sync became digital sources and its time steps were held to 1 ns (failures note, item 32): its calibrated codes and f0 at the three corners and the 8 mismatch samples equal those of run H (commit 4df795b), which gave run E's figures, the release of rst_n now lies 10 ns after its clock edge, and the finer steps moved the THD at slow_cold from -50.646 to -50.652 dBc (run H of commit 4df795b against run K). Of the other rows, every figure of the table but the last two read the same in run C (commit 28525db), where the dr bench's tt noise run found a wrong operating point and the model bench was not yet in the configuration. Runs by hand use `signoff sim`, one bench at one corner, or `signoff run` on one configuration. The datasheet (doc/datasheet.rst) gives every figure with its bench and its curves.
+The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-circuit bench simulates the two blocks' extracted netlists (Magic, capacitance only); the bias, the lag replicas, the trim strings, the level shifters and the comparator are simulated from their schematics. The headroom row finds each probed device of the conveyors and the amplifier in their extracted netlists by its size and nets. The figures below come from run E, a whole CI run in a fresh clone of commit 2849b04 with an empty HOME, unless they name another run. The top bench's rows come from run L, a whole CI run in a fresh clone of commit 2d063a0 with an empty HOME, after the bench's MCU clock and tone_sync became digital sources whose edges lead by d_cosim's output delay (failures note, item 32), so that strobe and sample reach the IP at the routed delay, 1 ns earlier than in run E: its calibrated codes and f0 at the three corners and at 7 of the 8 mismatch samples equal run E's, and mismatch sample 3 ended at code 11 (1000.7 kHz) where run E ended at code 12 (984.1 kHz). Of the other rows, every figure of the table but the last two read the same in run C (commit 28525db), where the dr bench's tt noise run found a wrong operating point and the model bench was not yet in the configuration. Runs by hand use `signoff sim`, one bench at one corner, or `signoff run` on one configuration. The datasheet (doc/datasheet.rst) gives every figure with its bench and its curves.
 
 | figure | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
@@ -34,11 +34,11 @@ The second circuit is built, and its DOCCII and MO-CCCA are drawn. Every whole-c
 | phase margin, codes 0, 14, 31 (deg) | at least 45 | 66.9 / 58.3 / 50.4 | 67.1 / 59.7 / 53.1 | 70.7 / 59.7 / 49.8 | run E, stab bench |
 | bias settling after VDDA at 90 % (us) | at most 10 | 2.07 | 2.73 | 1.36 | run E, startup bench |
 | smallest device margin (mV) | at least 50 | 104.2 | 121.8 | 71.4 | run E, headroom command |
-| f0 after calibration (kHz) | 970 to 1030 | 987.4, code 14 | 992.4, code 2 | 988.0, code 27 | run K, top bench |
-| f0 after calibration, 8 mismatch samples at tt (kHz) | 970 to 1030 | 981.3 to 1000.4 | | | run K, top bench |
-| calibration time (us) | at most 48 | 28.74 | 28.74 | 28.74 | run K, top bench |
-| band-pass THD, 10 uA at 1 MHz (dBc) | at most -40 | -59.0 | -50.7 | -54.8 | run K, top bench |
-| VDDA current from the transient (uA) | at most 400 at tt | 384.1 | 330.9 | 439.4 | run K, top bench |
+| f0 after calibration (kHz) | 970 to 1030 | 987.4, code 14 | 992.4, code 2 | 988.0, code 27 | run L, top bench |
+| f0 after calibration, 8 mismatch samples at tt (kHz) | 970 to 1030 | 981.3 to 1000.7 | | | run L, top bench |
+| calibration time (us) | at most 48 | 28.74 | 28.74 | 28.74 | run L, top bench |
+| band-pass THD, 10 uA at 1 MHz (dBc) | at most -40 | -59.0 | -50.6 | -54.8 | run L, top bench |
+| VDDA current from the transient (uA) | at most 400 at tt | 384.1 | 330.9 | 439.4 | run L, top bench |
 | comparator offset sigma, 30 samples (mV) | at most 3 | 2.15 | | | run E, comp bench |
 | dynamic range, 10 kHz to 2 MHz (dB) | at least 58 | 65.4 | 64.7 | 64.4 | run E, dr bench |
 | model's calibrated f0 against the transistors' (%) | at most 2 | 1.74 | 1.72 | 1.74 | run E, model bench |
@@ -60,7 +60,7 @@ The band-pass THD at 1 MHz against the input tone's amplitude is given below. Th
 | 40 | -39.5 | -36.0 | -38.6 | -45.0 |
 | 60 | -28.9 | -22.4 | -30.4 | -38.4 |
 
-The specification's THD limit (at most -40 dBc at 10 uA, stretch -50 dBc) is judged by the top bench after the calibration (-59.0, -50.7 and -54.8 dBc in the results table, run K); the dr bench's figures at 10 uA agree with them within 0.3 dB. The input at 1 % THD is 39.0, 33.9 and 35.9 uA peak (805.7, 746.8 and 668.6 mV peak at bp). The model's only nonlinearity is a compression law fitted to the fundamentals of two tones, so its THD holds odd harmonics only and lies 5 to 15 dB below the transistors' at tt from 5 to 40 uA: it bounds the compression, not the distortion of the IP. The datasheet's section 7 draws both.
+The specification's THD limit (at most -40 dBc at 10 uA, stretch -50 dBc) is judged by the top bench after the calibration (-59.0, -50.6 and -54.8 dBc in the results table, run L); the dr bench's figures at 10 uA agree with them within 0.3 dB. The input at 1 % THD is 39.0, 33.9 and 35.9 uA peak (805.7, 746.8 and 668.6 mV peak at bp). The model's only nonlinearity is a compression law fitted to the fundamentals of two tones, so its THD holds odd harmonics only and lies 5 to 15 dB below the transistors' at tt from 5 to 40 uA: it bounds the compression, not the distortion of the IP. The datasheet's section 7 draws both.
 
 At the six crossings of the specification's ranges (make crossings, by hand, extracted blocks; design review, section 7) every block works and the top bench calibrates at both passive crossings it ran (1011.6 kHz at ss with low R and C at -40 C, 971.6 kHz at ff with high R and C at 85 C). Three rows miss there: untrimmed Q reads 0.844 and 1.141, the largest trim step 1.813 % and the downward span -24.72 % at the worst crossings. Their common cause is the transistors' share of R1 and R2 (failures note, item 26); they stand in `signoff/pending` as crossing-q and crossing-trim. The ac bench also prints K at 1 kHz and at 1 MHz from a second MO-CCCA fed as in its own bench: 1.744 and 1.746 at tt (by hand, extracted).
 
