@@ -660,7 +660,7 @@ model bench then runs the top deck's calibration on the transistors at the
 same corner and compares the two calibrated f0 values.
 
 The table below gives the model bench's figures at the three corners
-(run E).
+(run E; runs L and M read the same).
 
 .. list-table::
    :header-rows: 1
@@ -752,7 +752,8 @@ figures).
 11 Open items
 -------------
 
-Every row of the sign-off is met (run E). The items below lie outside its
+Every row of the sign-off is met (run E, and runs L and M, fresh-clone CI of
+commits 2d063a0 and 346fe83 after the top bench's last change). The items below lie outside its
 rows and are not met yet; the pending list holds each with its reason.
 
 .. list-table::

@@ -81,7 +81,7 @@ Two commands on a fresh machine, from the repository root. The first runs the ca
 
 Further targets run what CI does not: `make crossings` (the block benches at the range crossings), `make flow`, `make logic` and `make reset` (the search logic's own benches alone), `make model` (builds the model's calibration bench), `make model-yield` and `make model-thd` (the model's long records: 1,000 mismatch draws of the calibration, THD against amplitude) and `make plots` (the datasheet curves from the last whole sign-off run and the long records). The datasheet is doc/datasheet.rst.
 
-The project needs ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog 13, Tcl 8.6, Python 3 (KLayout's Python module for the layout picture), OpenROAD with its flow under `FLOW_HOME`, gnuplot for `make plots` (installed by the target), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. In run E each of the three configurations ended SIGNOFF PASS. Three items stay open outside the sign-off's rows and are listed in `signoff/pending`, which CI prints: K does not yet follow the translinear law (d ln K / d ln (IB/IA) is 0.21 to 0.22; three attempts reached 0.82 at best, at a cost in phase margin, failures note, item 31), and untrimmed Q and the trim step and span miss at the crossings of passives against transistors, which `make crossings` runs by hand.
+The project needs ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog 13, Tcl 8.6, Python 3 (KLayout's Python module for the layout picture), OpenROAD with its flow under `FLOW_HOME`, gnuplot for `make plots` (installed by the target), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. In run E each of the three configurations ended SIGNOFF PASS, as they did in runs L and M (fresh-clone CI of commits 2d063a0 and 346fe83, after the top bench's last change), whose sign-off figures read the same as each other. Three items stay open outside the sign-off's rows and are listed in `signoff/pending`, which CI prints: K does not yet follow the translinear law (d ln K / d ln (IB/IA) is 0.21 to 0.22; three attempts reached 0.82 at best, at a cost in phase margin, failures note, item 31), and untrimmed Q and the trim step and span miss at the crossings of passives against transistors, which `make crossings` runs by hand.
 
 ## 4 Contents
 
