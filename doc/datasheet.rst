@@ -53,8 +53,13 @@ the band-pass output is s C1 G2 / D(s), with
 D(s) = s^2 C1 C2 H(s) + s C1 G2 / K + G1 G2, so that
 w0 = 1 / sqrt(R1 R2 C1 C2) and Q = K sqrt(C2 R2 / (C1 R1)) for H = 1.
 H(s) is the lag of the high-pass path (R_X2 in series with C2 and the pole
-on the R2 tap). Every output is a voltage across its own on-chip 20 kOhm
-load to vcm.
+on the R2 tap). The expression holds around f0. Well above f0 the
+high-pass loop runs out of bandwidth and the input current reaches bp
+through the MO-CCCA, so bp is not attenuated as the expression predicts
+and rises again at tens of MHz.
+
+Every output is a voltage across its own on-chip 20 kOhm load to vcm and
+the ADC's sampling network (section 4).
 
 2 Pins
 ------
@@ -88,11 +93,11 @@ listed below; the levels of the logic pins are those of VDDD.
    * - iin
      - input
      - current
-     - sensor current; the 10 uA peak tone during calibration
+     - sensor current from 1 MOhm or more to vcm, with at most 2 pF at the pin; the 10 uA peak tone during calibration
    * - lp, bp, hp
      - output
      - vcm ± 0.6 V
-     - filter outputs, each across its own 20 kOhm load
+     - filter outputs, each across its own 20 kOhm load, with the ADC's sampling network of 2 pF behind 1 kOhm
    * - clk
      - input
      - VDDD
@@ -161,7 +166,11 @@ the falling zero crossing, and strobe fires the StrongARM at the next
 rising crossing, so the comparator sees (cp - cn)(rising) - (cp - cn)(falling)
 and the DC offset of cp - cn cancels. A high decision (f0 above the tone)
 keeps the bit. The search ends 28.74 us after the release with done high
-(top bench, run L).
+(top bench, run L). The code is then held, so f0 follows temperature and
+supply as the untrimmed filter does. The 3 % window holds at the
+temperature and supply of the calibration. With the code held, a change of
+temperature across the range takes f0 out of the window, so the MCU must
+raise restart after the temperature has moved.
 
 ::
 
@@ -209,7 +218,13 @@ DOCCII and the MO-CCCA are simulated from their extracted layouts, every
 other block from its schematic, and the search logic runs in Icarus through
 d_cosim. The corners are tt (3.3 V, 27 C, VDDD 1.8 V), slow_cold (ss,
 3.0 V, -40 C, poly and MIM high, VDDD 1.62 V) and fast_hot (ff, 3.6 V,
-85 C, poly and MIM low, VDDD 1.98 V).
+85 C, poly and MIM low, VDDD 1.98 V). iin is driven from 1 MOhm to vcm
+with 2 pF. More capacitance at iin lowers the loop's phase margin below
+45 deg. Every output carries the ADC's sampling network, 2 pF behind
+1 kOhm, and f0 and Q are given at the pins with it. The calibration does
+not see the output load, so another sampling network moves f0 and Q at the
+pins: a larger capacitance takes f0 after calibration out of the 3 %
+window, and no load at all takes the untrimmed Q at fast_hot below 0.88.
 
 The rows of the top bench come from run L, a whole CI run in a fresh clone
 of commit 2d063a0 with an empty HOME, after the bench's MCU clock and
@@ -351,10 +366,11 @@ extracted netlists: the DOCCII's current gain error is 2.48, 2.22 and
 --------------------------
 
 The untrimmed f0 spreads from 808 to 1236 kHz over the three corners, and
-the calibration brings it within 1.9 % of 1 MHz at the corners and over the
-mismatch samples. The table gives f0 at the untrimmed code 14 and after
-calibration, from the top bench of run L; run E gave the same figures but
-for mismatch sample 3 (code 12, 984.1 kHz, Q 0.986).
+the calibration brings it within 1.9 % of 1 MHz at the corner where the
+calibration runs and over the mismatch samples. The table gives f0 at the
+untrimmed code 14 and after calibration, from the top bench of run L; run E
+gave the same figures but for mismatch sample 3 (code 12, 984.1 kHz,
+Q 0.986).
 
 .. list-table::
    :header-rows: 1

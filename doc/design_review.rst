@@ -9,7 +9,7 @@ The plan was reviewed by reading before any design work. Each finding is
 listed with its failing case, severity, the fix taken or the reason for none,
 and the run or test that covers it. Findings R1 to R8 came from that review,
 C1 to C5 from a second reading of the plan, B1 to B7 from building the first
-whole circuit and B8 to B10 from its later runs, and P1 onwards from the
+whole circuit and B8 to B11 from its later runs, and P1 onwards from the
 review of the plan changes that B1 to B7 caused. A figure found while
 building the first circuit comes from the schematic, before any block was
 drawn, from the bench named beside it; a figure added later names its run.
@@ -175,6 +175,11 @@ note.
      - blocker
      - The clock and tone_sync are digital sources with exact edges; the MCU's port changes tone_sync and rst_n 10 ns after the clock edge; the transient's steps are at most d_cosim's output delay of 5 ns, so d_cosim never cuts a step after an output of the logic (with 5 ns steps and the default 1 ns delay the planted fault ia_mirror_unit made the logic's time run backwards in run J), and the logic's clock table leads the MCU's by that delay, so strobe and sample reach the IP at the routed delay. The top and model benches fail when a trial's strobe leaves the tone phase of the first by more than 1 ns.
      - top and model benches at every corner (strobe_drift_ns); tests drift_*; run L (fresh-clone CI of commit 2d063a0, faults 3 of 3 caught)
+   * - B11
+     - 5 pF at iin gave 31.4 deg at fast_hot, and code 14 held at tt from 27 to 85 C read 952.4 kHz.
+     - major
+     - The datasheet names the iin source, output load and held code.
+     - by hand, extracted blocks
 
 4 Review of the plan changes
 ----------------------------

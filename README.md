@@ -70,7 +70,7 @@ The real-number model (model/) takes every parameter from simulations of the who
 
 The MCU must hold rst_n low for at least 14.6 us after VDDA reaches 90 %, as the top bench does. The bias currents settle within 2.8 us of VDDA at 90 % at every corner (run C), but the DOCCII's and the MO-CCCA's own references charge their filter capacitors for up to 10 us (startup bench, blocks_awake_us), and a release before that latches the filter for up to 28 us (failures note, item 22).
 
-f0 is the frequency of the band-pass magnitude peak at the bp pin, with the ADC's sampling load (2 pF behind 1 kOhm) on bp, lp and hp.
+f0 is the frequency of the band-pass magnitude peak at the bp pin, with the ADC's sampling load (2 pF behind 1 kOhm) on bp, lp and hp, and iin driven from 1 MOhm to vcm with 2 pF.
 
 ## 3 Use
 
